@@ -1,0 +1,156 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lvds.limits.toml"
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*(?:\.\w+)+)\s*=\s*(.*?)\s*$")
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*simulation interrupted)", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    params: dict = field(default_factory=dict)
+
+
+def locked_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {
+        entry["name"]: Corner(
+            name=entry["name"],
+            process=entry["process"],
+            vdd=float(entry["vdd"]),
+            temp=float(entry["temp"]),
+            res=entry.get("res", "typ"),
+            cap=entry.get("cap", "typ"),
+            params=dict(entry.get("params", {})),
+        )
+        for entry in limits["corner"]
+    }
+
+
+def cold_corners(corners):
+    # Slow nMOS is otherwise only seen hot, where the bias mirror has its most headroom.
+    return {
+        f"{name}_cold": replace(corners[name], name=f"{name}_cold", temp=-40.0)
+        for name in ("ss", "sf")
+    }
+
+
+CORNERS = locked_corners()
+COLD_CORNERS = cold_corners(CORNERS)
+ALL_CORNERS = {**CORNERS, **COLD_CORNERS}
+
+
+# DECK HEADER
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def model_dir():
+    return kit_root() / "libs.tech" / "ngspice" / "models"
+
+
+def osdi_files():
+    spiceinit = model_dir().parent / ".spiceinit"
+    names = {"PDK_ROOT": str(kit_root().parent), "PDK": kit_root().name}
+    files = []
+    for line in spiceinit.read_text().splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0] == "osdi":
+            path = words[1].strip().strip("'\"")
+            path = re.sub(r"\$(\w+)", lambda match: names.get(match.group(1), match.group(0)), path)
+            files.append(path)
+    if not files:
+        raise SpiceError(f"no osdi lines in {spiceinit}")
+    return files
+
+
+def header(corner, mismatch=False):
+    models = model_dir()
+    suffix = "_mismatch" if mismatch else ""
+    params = {"vdd": corner.vdd, **corner.params}
+    lines = [
+        f"* corner {corner.name}: {corner.process}, VDD {corner.vdd} V, {corner.temp:g} C, "
+        f"res {corner.res}, cap {corner.cap}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}{suffix}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}{suffix}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".temp {corner.temp:g}",
+        ".param " + " ".join(f"{name}={value:g}" for name, value in params.items()),
+        ".control",
+        *(f"pre_osdi {path}" for path in osdi_files()),
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# RUNNER
+
+def parse_figures(text, expected=()):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SpiceError(f"cannot parse figure line: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise SpiceError(f"figure {name} is not finite: {line.strip()!r}")
+        figures[name] = number
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise SpiceError(f"figures missing from ngspice output: {', '.join(missing)}")
+    return figures
+
+
+def run(deck, run_dir, expected=(), timeout=600):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SpiceError("ngspice is not on PATH")
+
+    deck_path = run_dir / "deck.sp"
+    deck_path.write_text(deck)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(
+        [executable, "-b", deck_path.name],
+        cwd=run_dir,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=timeout,
+    )
+    (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
+
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} in {run_dir}")
+    for line in (result.stdout + "\n" + result.stderr).splitlines():
+        if ERROR_LINE.match(line):
+            raise SpiceError(f"ngspice error in {run_dir}: {line.strip()}")
+    return parse_figures(result.stdout, expected)

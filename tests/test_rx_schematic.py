@@ -1,0 +1,259 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from lvdscells import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = ROOT / "cells" / "lvds_rx_1.spice"
+TEMPLATE = ROOT / "tests" / "cases" / "rx_schematic_sweep.sp"
+RUNS = ROOT / "build" / "helpers" / "rx"
+
+CORNERS = ["tt", "ss", "sf", "fs", "ss_cold", "sf_cold"]
+DATASHEET_CORNERS = ["tt", "ss"]
+COMMON_MODES = [1.0, 1.25, 1.5]
+WORKERS = 3
+
+AMPLITUDE = 0.2  # differential input of the static, delay and rate points
+RAMP = 200e-9
+EDGE = 100e-12
+PATTERN = "0000100001111011110"
+RATES = [400, 800, 1200, 1600, 2000]
+GAP = 5e-9
+STOP = 415e-9
+
+VTH_MAX_MV = 50
+IVDD_MAX_UA = 300
+TPD_MAX_PS = 600
+RATE_MIN_MBPS = 800
+RATIO_MARGIN_MIN_MV = 100
+SWING_SHARE = 0.05  # outputs within 5 % of a rail
+
+FIGURES = [
+    "rx.gain", "rx.follow_mid_v", "rx.follow_high_v", "rx.follow_low_v",
+    "rx.ivdd_ua", "rx.out_high_mv", "rx.out_low_mv",
+    "rx_hazards.ratio_margin_mv", "rx.restore_ua", "rx.pull_on_ua", "rx.pull_off_ua",
+    "rx.restore_over_on", "rx.off_over_restore",
+    "rx.vth_up_mv", "rx.vth_down_mv", "rx.vth_mv", "rx.tpd_ps", "rx.rate_mbps",
+]
+
+
+# STIMULUS
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def ramp_points():
+    start = 5e-9
+    up_stop = start + RAMP
+    down_start = up_stop + 5e-9
+    down_stop = down_start + RAMP
+    points = [(0, -AMPLITUDE), (start, -AMPLITUDE), (up_stop, AMPLITUDE),
+              (down_start, AMPLITUDE), (down_stop, -AMPLITUDE), (STOP, -AMPLITUDE)]
+    windows = {"UP_START": start, "UP_STOP": down_start,
+               "DOWN_START": down_start, "DOWN_STOP": STOP}
+    return points, windows
+
+
+def pattern_points():
+    points = [(0, -AMPLITUDE)]
+    segments = []
+    start = 5e-9
+    for rate in RATES:
+        bit = 1e-6 / rate
+        level = -AMPLITUDE
+        for index, symbol in enumerate(PATTERN):
+            new = AMPLITUDE if symbol == "1" else -AMPLITUDE
+            if new != level:
+                edge = start + index * bit
+                points += [(edge, level), (edge + EDGE, new)]
+                level = new
+        stop = start + len(PATTERN) * bit + GAP
+        segments.append((rate, start, stop, bit))
+        start = stop
+    points.append((STOP, -AMPLITUDE))
+    return points, segments
+
+
+def differential(points, vcm, sign):
+    return pwl([(time, vcm + sign * value / 2) for time, value in points])
+
+
+def delay_lines(segments):
+    rate, start, stop, bit = segments[0]
+    rise = start + PATTERN.index("1") * bit + EDGE / 2
+    fall = rise + bit
+    after = start + PATTERN.index("1", PATTERN.index("1") + 1) * bit
+    lines = []
+    for name, state, level, begin, end in [
+        ("dqrise", "qstate", 1, rise, fall), ("dqnfall", "qnstate", 0, rise, fall),
+        ("dqfall", "qstate", 0, fall, after), ("dqnrise", "qnstate", 1, fall, after),
+    ]:
+        hit = f"(time ge {begin:.6g}) * (time lt {end:.6g}) * ({state} eq {level})"
+        lines.append(f"let {name} = vecmin({hit} * time + (1 - {hit})) - {begin:.6g}")
+    lines.append("let tpd = 1e12 * vecmax(dqrise)")
+    for name in ("dqnfall", "dqfall", "dqnrise"):
+        lines.append(f"let tpd = (tpd + 1e12 * {name} + abs(tpd - 1e12 * {name})) / 2")
+    lines.append('echo "rx.tpd_ps = $&tpd"')
+    return "\n".join(lines)
+
+
+def rate_lines(segments):
+    edges = sum(1 for a, b in zip(PATTERN, PATTERN[1:]) if a != b)
+    lines = []
+    for rate, start, stop, bit in segments:
+        window = f"(later ge {start:.6g}) * (later lt {stop:.6g})"
+        lines += [
+            f"let counted = mean(qedge * {window}) * length(qedge)",
+            f"let countedn = mean(qnedge * {window}) * length(qnedge)",
+            f"let passed = (abs(counted - {edges}) lt 0.5) * (abs(countedn - {edges}) lt 0.5) * {rate}",
+            "let rate = (rate + passed + abs(rate - passed)) / 2",
+        ]
+    return "\n".join(lines)
+
+
+# REPLICA
+
+def instances(text):
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("X") and len(words) > 6:
+            rows.append(words)
+    return rows
+
+
+def replica():
+    """Pull-down against a fully-on restore pMOS, and the output inverter shorted on itself."""
+    rows = instances(CELL.read_text())
+
+    def find(model, **nodes):
+        position = {"drain": 1, "gate": 2}
+        for words in rows:
+            if words[5] == model and all(words[position[key]] == value for key, value in nodes.items()):
+                return " ".join(words[6:])
+        raise LookupError(f"no {model} with {nodes} in {CELL}")
+
+    pull = find("sg13_lv_nmos", drain="RN", gate="FP")
+    restore = find("sg13_lv_pmos", drain="RN", gate="RP")
+    inverter_n = find("sg13_lv_nmos", gate="RN")
+    inverter_p = find("sg13_lv_pmos", gate="RN")
+    return "\n".join([
+        f"XCPULL contest follow 0 0 sg13_lv_nmos {pull}",
+        f"XCRESTORE contest 0 vdd vdd sg13_lv_pmos {restore}",
+        f"XIPULL invmid invmid 0 0 sg13_lv_nmos {inverter_n}",
+        f"XIRESTORE invmid invmid vdd vdd sg13_lv_pmos {inverter_p}",
+        f"XAPULL pulld follow 0 0 sg13_lv_nmos {pull}",
+        f"XARESTORE 0 0 restores vdd sg13_lv_pmos {restore}",
+    ])
+
+
+# DECK
+
+def deck(corner, vcm):
+    ramp, windows = ramp_points()
+    pattern, segments = pattern_points()
+    step = 2e-12
+    values = {
+        "HEADER": spice.header(corner).rstrip(),
+        "CELL": str(CELL),
+        "VCM": f"{vcm:g}",
+        "VDD": f"{corner.vdd:g}",
+        "AMPLITUDE": f"{AMPLITUDE:g}",
+        "RAMP_P": differential(ramp, vcm, 1),
+        "RAMP_N": differential(ramp, vcm, -1),
+        "PATTERN_P": differential(pattern, vcm, 1),
+        "PATTERN_N": differential(pattern, vcm, -1),
+        "REPLICA": replica(),
+        "GAIN_HIGH": f"{vcm + 0.005:g}",
+        "GAIN_LOW": f"{vcm - 0.005:g}",
+        "GAIN_STEP": "0.01",
+        "STATIC_HIGH": f"{vcm + AMPLITUDE / 2:g}",
+        "STATIC_LOW": f"{vcm - AMPLITUDE / 2:g}",
+        "STEP": f"{step:g}",
+        "STOP": f"{STOP:g}",
+        "MAXSTEP": "20p",
+        "DELAY": delay_lines(segments),
+        "RATE": rate_lines(segments),
+        **{key: f"{value:.6g}" for key, value in windows.items()},
+    }
+    text = TEMPLATE.read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise ValueError(f"unfilled placeholders in the sweep deck: {left}")
+    return text
+
+
+def point(corner_name, vcm):
+    corner = spice.ALL_CORNERS[corner_name]
+    folder = RUNS / f"{corner_name}_vcm{vcm:g}"
+    return spice.run(deck(corner, vcm), folder, expected=FIGURES)
+
+
+def sweep():
+    points = [(corner, vcm) for corner in CORNERS for vcm in COMMON_MODES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda item: point(*item), points))
+    return dict(zip(points, results))
+
+
+def table(results):
+    lines = ["corner   VCM   gain  vth+  vth-  tpd  rate  margin  ivdd  high   low"]
+    for (corner, vcm), figures in results.items():
+        lines.append(
+            f"{corner:8s} {vcm:4.2f} {figures['rx.gain']:5.2f} {figures['rx.vth_up_mv']:5.1f} "
+            f"{figures['rx.vth_down_mv']:5.1f} {figures['rx.tpd_ps']:4.0f} {figures['rx.rate_mbps']:5.0f} "
+            f"{figures['rx_hazards.ratio_margin_mv']:6.0f} {figures['rx.ivdd_ua']:5.0f} "
+            f"{figures['rx.out_high_mv']:5.0f} {figures['rx.out_low_mv']:5.0f}"
+        )
+    return "\n".join(lines)
+
+
+# TESTS
+
+@pytest.fixture(scope="module")
+def results():
+    outcome = sweep()
+    RUNS.mkdir(parents=True, exist_ok=True)
+    (RUNS / "sweep.txt").write_text(table(outcome) + "\n")
+    print("\n" + table(outcome))
+    return outcome
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_threshold(results, corner):
+    worst = {vcm: results[corner, vcm]["rx.vth_mv"] for vcm in COMMON_MODES}
+    assert max(worst.values()) <= VTH_MAX_MV, worst
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_full_swing(results, corner):
+    supply = spice.ALL_CORNERS[corner].vdd * 1000
+    for vcm in COMMON_MODES:
+        figures = results[corner, vcm]
+        assert figures["rx.out_high_mv"] >= (1 - SWING_SHARE) * supply, (vcm, figures["rx.out_high_mv"])
+        assert figures["rx.out_low_mv"] <= SWING_SHARE * supply, (vcm, figures["rx.out_low_mv"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ratio_margin(results, corner):
+    margins = {vcm: results[corner, vcm]["rx_hazards.ratio_margin_mv"] for vcm in COMMON_MODES}
+    assert min(margins.values()) >= RATIO_MARGIN_MIN_MV, margins
+
+
+@pytest.mark.parametrize("corner", DATASHEET_CORNERS)
+def test_datasheet(results, corner):
+    for vcm in COMMON_MODES:
+        figures = results[corner, vcm]
+        assert figures["rx.ivdd_ua"] <= IVDD_MAX_UA, (vcm, figures["rx.ivdd_ua"])
+        assert figures["rx.tpd_ps"] <= TPD_MAX_PS, (vcm, figures["rx.tpd_ps"])
+        assert figures["rx.rate_mbps"] >= RATE_MIN_MBPS, (vcm, figures["rx.rate_mbps"])
+
+
+if __name__ == "__main__":
+    print(table(sweep()))

@@ -34,7 +34,7 @@ def add_extblock(gds: Path) -> int:
             continue
         heads = db.Region(cell.shapes(poly)).interacting(bodies)
         blocked = db.Region(cell.shapes(salblock)).interacting(bodies)
-        cover = (heads + bodies).sized(grow) + blocked
+        cover = ((heads + bodies).sized(grow) + blocked).merged().extents()
         cell.shapes(marker).insert(cover.merged() - db.Region(cell.shapes(marker)))
         count += bodies.count()
     layout.write(str(gds))

@@ -154,7 +154,14 @@ def parse_mag(text: str) -> tuple[dict, Rect | None]:
 
 
 # PLACED DEVICES
-ORIENTATIONS = {"N": (1, 1, "0"), "FX": (-1, 1, "h"), "FY": (1, -1, "v"), "R180": (-1, -1, "180")}
+# x' = a x + b y, y' = c x + d y, and Magic's name of the transform
+ORIENTATIONS = {
+    "N": ((1, 0, 0, 1), "0"),
+    "FX": ((-1, 0, 0, 1), "h"),
+    "FY": ((1, 0, 0, -1), "v"),
+    "R180": ((-1, 0, 0, -1), "180"),
+    "R90": ((0, 1, -1, 0), "90"),
+}
 
 
 @dataclass
@@ -166,10 +173,11 @@ class Instance:
     orient: str = "N"
 
     def map(self, rect: Rect) -> Rect:
-        sx, sy, _ = ORIENTATIONS[self.orient]
-        xs = sorted((sx * rect.x1, sx * rect.x2))
-        ys = sorted((sy * rect.y1, sy * rect.y2))
-        return Rect(xs[0] + self.x, ys[0] + self.y, xs[1] + self.x, ys[1] + self.y)
+        (a, b, c, d), _ = ORIENTATIONS[self.orient]
+        corners = [(a * x + b * y, c * x + d * y) for x in (rect.x1, rect.x2) for y in (rect.y1, rect.y2)]
+        xs = [p[0] for p in corners]
+        ys = [p[1] for p in corners]
+        return Rect(min(xs) + self.x, min(ys) + self.y, max(xs) + self.x, max(ys) + self.y)
 
     @property
     def bbox(self) -> Rect:
@@ -178,30 +186,21 @@ class Instance:
     def shapes(self, layer: str) -> list:
         return [self.map(r) for r in self.cell.merged(layer)]
 
-    def stripes(self) -> list:
-        """Source and drain metal1 stripes left to right, drain first as the kit generator labels them."""
-        diffusion = [self.map(r) for r in self.cell.merged(self.contact_layer())]
-        metal = self.shapes("metal1")
-        stripes = []
-        for contact in sorted(diffusion, key=lambda r: r.x1):
-            stripes.append(next(m for m in metal if m.overlaps(contact)))
-        return stripes
+    def _stripes(self) -> list:
+        """Source and drain metal1 stripes in the device's own left-to-right order, drain first."""
+        contacts = self.cell.merged(self.contact_layer())
+        metal = self.cell.merged("metal1")
+        return [next(m for m in metal if m.overlaps(c)) for c in sorted(contacts, key=lambda r: r.x1)]
 
     def contact_layer(self) -> str:
         return {"sg13_lv_nmos": "ndiffc", "sg13_lv_pmos": "pdiffc",
                 "sg13_hv_nmos": "hvndiffc", "sg13_hv_pmos": "hvpdiffc"}[self.cell.kind]
 
     def drains(self) -> list:
-        stripes = sorted(self.stripes(), key=lambda r: r.x1)
-        if self.orient in ("FX", "R180"):
-            stripes.reverse()
-        return sorted(stripes[0::2], key=lambda r: r.x1)
+        return sorted((self.map(r) for r in self._stripes()[0::2]), key=lambda r: r.x1)
 
     def sources(self) -> list:
-        stripes = sorted(self.stripes(), key=lambda r: r.x1)
-        if self.orient in ("FX", "R180"):
-            stripes.reverse()
-        return sorted(stripes[1::2], key=lambda r: r.x1)
+        return sorted((self.map(r) for r in self._stripes()[1::2]), key=lambda r: r.x1)
 
     def gate(self) -> Rect:
         """Metal1 over the joined gate contacts."""
@@ -261,7 +260,7 @@ class CellLayout:
 
         # DEVICES
         for inst in self.instances:
-            _, _, transform = ORIENTATIONS[inst.orient]
+            _, transform = ORIENTATIONS[inst.orient]
             lines.append(f"box values 0 0 0 0")
             lines.append(f"getcell {inst.cell.name} child 0 0 parent {_u(inst.x)} {_u(inst.y)} {transform}")
             lines.append(f"identify {inst.name}")

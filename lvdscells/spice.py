@@ -100,6 +100,7 @@ def header(corner, mismatch=False):
         f".temp {corner.temp:g}",
         ".param " + " ".join(f"{name}={value:g}" for name, value in params.items()),
         ".control",
+        "pre_set num_threads=1",
         *(f"pre_osdi {path}" for path in osdi_files()),
         ".endc",
     ]

@@ -14,8 +14,8 @@ XM6 FP BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 XM7 FN BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * RESTORE
-XM8 RN FP VSS VSS sg13_lv_nmos w=18u l=0.13u ng=3 m=1
-XM9 RP FN VSS VSS sg13_lv_nmos w=18u l=0.13u ng=3 m=1
+XM8 RN FP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3 m=1
+XM9 RP FN VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3 m=1
 XM10 RN RP VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XM11 RP RN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 

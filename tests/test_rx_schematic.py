@@ -17,12 +17,13 @@ COMMON_MODES = [1.0, 1.25, 1.5]
 WORKERS = 3
 
 AMPLITUDE = 0.2  # differential input of the static, delay and rate points
-RAMP = 200e-9
+SPAN = 0.1  # threshold ramp, so 100 mV is the figure of a point that never switches
+RAMP = 100e-9
 EDGE = 100e-12
 PATTERN = "0000100001111011110"
 RATES = [400, 800, 1200, 1600, 2000]
 GAP = 5e-9
-STOP = 415e-9
+STOP = 215e-9
 
 VTH_MAX_MV = 50
 IVDD_MAX_UA = 300
@@ -51,8 +52,8 @@ def ramp_points():
     up_stop = start + RAMP
     down_start = up_stop + 5e-9
     down_stop = down_start + RAMP
-    points = [(0, -AMPLITUDE), (start, -AMPLITUDE), (up_stop, AMPLITUDE),
-              (down_start, AMPLITUDE), (down_stop, -AMPLITUDE), (STOP, -AMPLITUDE)]
+    points = [(0, -SPAN), (start, -SPAN), (up_stop, SPAN),
+              (down_start, SPAN), (down_stop, -SPAN), (STOP, -SPAN)]
     windows = {"UP_START": start, "UP_STOP": down_start,
                "DOWN_START": down_start, "DOWN_STOP": STOP}
     return points, windows
@@ -162,7 +163,7 @@ def deck(corner, vcm):
         "CELL": str(CELL),
         "VCM": f"{vcm:g}",
         "VDD": f"{corner.vdd:g}",
-        "AMPLITUDE": f"{AMPLITUDE:g}",
+        "SPAN": f"{SPAN:g}",
         "RAMP_P": differential(ramp, vcm, 1),
         "RAMP_N": differential(ramp, vcm, -1),
         "PATTERN_P": differential(pattern, vcm, 1),

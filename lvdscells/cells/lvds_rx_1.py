@@ -158,8 +158,9 @@ def layout(root: Path, run_dir: Path) -> CellLayout:
         to_track(load, heads[1].cx, heads[1].cy, start="metal2")
 
     # INPUT PAIR
-    for name, pin in (("XM1", "INP"), ("XM2", "INN")):
+    for name in ("XM1", "XM2"):
         d, g, s = nets(name)
+        pin = g
         for stripe in inst[name].drains():
             to_track(d, stripe.cx, TRACKS[d])
         for stripe in inst[name].sources():

@@ -1,7 +1,6 @@
 lvds_rx_1 schematic sweep
 @HEADER@
 .include @CELL@
-.param vcm=@VCM@ amplitude=@AMPLITUDE@
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -10,8 +9,8 @@ IREF vdd bias 20u
 XBIAS bias bias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * STATIC POINT
-VSP sinp 0 {vcm}
-VSN sinn 0 {vcm}
+VSP sinp 0 @VCM@
+VSN sinn 0 @VCM@
 XS sinp sinn sq sqn bias vdds 0 lvds_rx_1
 CSQ sq 0 10f
 CSQN sqn 0 10f
@@ -93,8 +92,8 @@ echo "rx.out_low_mv = $&outlow"
 alter VFOLLOW dc = $fhigh
 op
 let margin = 1000 * (v(invmid) - v(contest))
-let ion = i(VPULL)
-let irestore = i(VRESTORE)
+let ion = 1e6 * i(VPULL)
+let irestore = 1e6 * i(VRESTORE)
 let ratio = irestore / ion
 set irestore = "$&irestore"
 echo "rx_hazards.ratio_margin_mv = $&margin"
@@ -103,7 +102,7 @@ echo "rx.pull_on_ua = $&ion"
 echo "rx.restore_over_on = $&ratio"
 alter VFOLLOW dc = $flow
 op
-let ioff = i(VPULL)
+let ioff = 1e6 * i(VPULL)
 let leak = ioff / $irestore
 echo "rx.pull_off_ua = $&ioff"
 echo "rx.off_over_restore = $&leak"
@@ -113,7 +112,7 @@ save v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn)
 tran @STEP@ @STOP@ 0 @MAXSTEP@
 linearize v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn)
 let half = @VDD@ / 2
-let amplitude = @AMPLITUDE@
+let span = @SPAN@
 let n = length(time) - 1
 let m = n - 1
 
@@ -123,8 +122,8 @@ let setok = (v(rq) gt half) * (v(rqn) lt half)
 let resetok = (v(rq) lt half) * (v(rqn) gt half)
 let rising = (time ge @UP_START@) * (time lt @UP_STOP@)
 let falling = (time ge @DOWN_START@) * (time lt @DOWN_STOP@)
-let thup = 1000 * (vecmax(rising * (1 - setok) * (vid + amplitude)) - amplitude)
-let thdown = 1000 * (vecmax(falling * (1 - resetok) * (amplitude - vid)) - amplitude)
+let thup = 1000 * (vecmax(rising * (1 - setok) * (vid + span)) - span)
+let thdown = 1000 * (vecmax(falling * (1 - resetok) * (span - vid)) - span)
 let threshold = (thup + thdown + abs(thup - thdown)) / 2
 echo "rx.vth_up_mv = $&thup"
 echo "rx.vth_down_mv = $&thdown"

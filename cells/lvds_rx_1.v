@@ -1,0 +1,13 @@
+// LVDS receiver: Q follows the sign of INP - INN, QN its complement.
+module lvds_rx_1 (
+    input  INP,
+    input  INN,
+    output Q,
+    output QN,
+    input  BIAS,
+    inout  VDD,
+    inout  VSS
+);
+  assign Q  = (INP ^ INN) ? INP : 1'bx;
+  assign QN = (INP ^ INN) ? INN : 1'bx;
+endmodule

@@ -1,0 +1,131 @@
+import os
+import shutil
+
+import pytest
+
+from lvdscells import spice
+
+DECK = """runner probe
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+let current = -i(V1)
+echo "probe.current_ma = $&current"
+@EXTRA@
+.endc
+.end
+"""
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+
+def probe(extra=""):
+    return DECK.replace("@EXTRA@", extra)
+
+
+@needs_ngspice
+def test_figure_read(tmp_path):
+    figures = spice.run(probe(), tmp_path, expected=["probe.current_ma"])
+    assert figures["probe.current_ma"] == pytest.approx(1e-3)
+
+
+@needs_ngspice
+def test_missing_figure_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="probe.absent"):
+        spice.run(probe(), tmp_path, expected=["probe.current_ma", "probe.absent"])
+
+
+@needs_ngspice
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot parse"):
+        spice.run(probe('echo "probe.delay_ps = 12.5.3"'), tmp_path)
+
+
+@needs_ngspice
+def test_error_line_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="error"):
+        spice.run(probe("let broken = v(nonexistent)"), tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run(probe(), tmp_path)
+
+
+def test_parse_rejects_non_finite():
+    with pytest.raises(spice.SpiceError):
+        spice.parse_figures("rx.tpd_ps = nan")
+
+
+def test_parse_ignores_simulator_chatter():
+    text = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nrx.gain = 5.2\n"
+    assert spice.parse_figures(text, ["rx.gain"]) == {"rx.gain": 5.2}
+
+
+def test_corners_follow_limits():
+    assert set(spice.CORNERS) == {"tt", "ss", "sf", "fs"}
+    assert spice.CORNERS["ss"].res == "wcs" and spice.CORNERS["ss"].cap == "wcs"
+    assert spice.CORNERS["sf"].res == "typ"
+
+
+def test_cold_corners():
+    for name in ("ss", "sf"):
+        cold = spice.ALL_CORNERS[f"{name}_cold"]
+        assert cold.temp == -40
+        assert cold.process == name
+        assert cold.vdd == spice.CORNERS[name].vdd
+
+
+def test_header_slow_names_wcs():
+    text = spice.header(spice.CORNERS["ss"])
+    assert "cornerRES.lib res_wcs" in text
+    assert "cornerCAP.lib cap_wcs" in text
+    assert "cornerMOSlv.lib mos_ss" in text
+    assert ".temp 125" in text
+
+
+def test_header_typical_and_osdi():
+    text = spice.header(spice.CORNERS["tt"])
+    assert "res_typ" in text and "cap_typ" in text and "wcs" not in text
+    assert "pre_osdi" in text and "psp103.osdi" in text
+    assert "$PDK" not in text
+    assert "vddh=3.3" in text
+
+
+def test_header_mismatch_sections():
+    text = spice.header(spice.CORNERS["tt"], mismatch=True)
+    assert "mos_tt_mismatch" in text
+
+
+def test_run_sets_one_thread(tmp_path, monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    seen = {}
+
+    def fake_run(command, cwd, env, **options):
+        seen.update(env=env, command=command)
+
+        class Result:
+            returncode = 0
+            stdout = "probe.value = 1\n"
+            stderr = ""
+        return Result()
+
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    spice.run(probe(), tmp_path, expected=["probe.value"])
+    assert seen["env"]["OMP_NUM_THREADS"] == "1"
+    assert seen["command"][1] == "-b"
+
+
+def test_nonzero_exit_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 1
+        stdout = ""
+        stderr = ""
+
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **options: Result())
+    with pytest.raises(spice.SpiceError, match="exited with 1"):
+        spice.run(probe(), tmp_path)

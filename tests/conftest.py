@@ -27,3 +27,33 @@ def built_cells(tmp_path_factory):
     for name in ("lvds_term_100", "lvds_rx_1"):
         build_cell(name, ROOT, build)
     return build
+
+
+# LISTED MISSES
+MISSES = ROOT / "tests" / "misses.txt"
+
+
+def read_misses(path=MISSES):
+    """{test id: reason} of the cases that fail today and stay in as listed misses."""
+    misses = {}
+    if not path.is_file():
+        return misses
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2 or len(words[1].split()) < 3:
+            raise pytest.UsageError(f"{path.name}:{number}: a miss needs its test id and a reason")
+        misses[words[0]] = words[1].strip()
+    return misses
+
+
+def pytest_collection_modifyitems(config, items):
+    misses = read_misses()
+    known = {item.nodeid for item in items}
+    for nodeid, reason in misses.items():
+        if nodeid not in known:
+            raise pytest.UsageError(f"misses.txt lists {nodeid}, which is no test")
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=False))

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan had one review round before any design work, with findings DR-1 to DR-11, and a second
+review by reading (cases R2-1 to R2-5). The table keeps each finding with its failing case, its
+severity, the fix taken here and the test or run that covers it. Where the covering part is not
+built yet, the column names the build step that adds it, and ``signoff/pending`` holds the open row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Receiver preamplifier with lv pMOS diode loads sat at 0.43 to 0.58 V, which put the hv pair in
+       triode at VCM 1.5 V, with a gain of 0.02 to 0.14 and a restore that switched at +119/+50 mV.
+     - serious
+     - rppd loads of about 4 kohm, hv pair of 40 um, lv source followers ahead of the CVSL
+       pull-downs, three restore sizing rules, and a schematic sweep at VCM 1.0, 1.25 and 1.5 V at
+       all corners before layout (doc/rx.rst).
+     - ``tests/test_rx_schematic.py`` (sweep on the schematic, also at ss and sf at -40 C).
+       The rows rx_threshold and rx_threshold_mismatch on the extracted netlist wait for the rx
+       bench (build step 5).
+   * - DR-2
+     - CI budget rows added to 66 min against 60, and the upset study ran twice.
+     - serious
+     - Upset study only as signoff's seu bench with 9 bisection steps; budget 50 min, measured.
+     - ``.ci/run`` prints the wall time of each stage. The upset study is build step 7.
+   * - DR-3
+     - Low-VDD corners also had VDDH 3.0 V, which hid a stuck loop-back at VDD 1.08 V and VDDH 3.3 V.
+     - serious
+     - VDDH 3.3 V with 5 % tolerance; VDDH rows run at 3.135, 3.3 and 3.465 V (locked ``at`` keys).
+     - tx_swing, tx_common_mode, tx_ratio_margin and loop_rate rows (build steps 2 and 5).
+   * - DR-4
+     - Common-mode reference of 0.38 VDDH came within 15 mV of the floor and 7 mV of the ceiling.
+     - moderate
+     - Reference 0.379 VDDH, static loop error under 20 mV.
+     - tx_common_mode and tx_common_mode_mismatch rows (build step 2).
+   * - DR-5
+     - Swing budget of a self-biased reference left 12 and 4 mV of margin and fell to 247 mV cold.
+     - moderate
+     - Bias forces 0.5 VDD across rppd, so the swing is VDD times an rppd ratio.
+     - bias_current and tx_swing rows at all corners and a hand calculation of the swing budget
+       (build step 2).
+   * - DR-6
+     - A 4 um termination half has 11 contacts a head, 3.3 mA against the 4.3 mA loop current; PAD
+       nets could route at 0.2 um with single vias.
+     - moderate
+     - Halves 5.5 um wide. The built termination has 16 contacts on each head (15 needed). PAD nets
+       get a non-default rule of 2.2 um and via arrays of 11 cuts.
+     - ``tests/test_contacts.py`` (15 passes, 14 fails, either head order, missing and garbled
+       GDS fail, and the built cell). The PAD net width and cut count test comes with the block
+       (build step 4).
+   * - DR-7
+     - The block was to be routed before any fill cell existed, which leaves NW.b gaps and cuts the
+       BIAS track.
+     - moderate
+     - Fill cells ahead of the block, filler placement before routing, a one-row demonstrator.
+     - signoff ``routed`` on the block (build step 4).
+   * - DR-8
+     - Two VDDH wells met across the VSS rail in above-and-below abutment, 1.24 um apart.
+     - moderate
+     - VDDH well 0.9 um from every cell edge and 1.8 um from the VDD band.
+     - ``tests/test_template.py::test_keepouts``; signoff ``drc`` and ``abutment`` on lvds_tx_1
+       (build step 2).
+   * - DR-9
+     - Views were built onto their committed paths, so ``[[rebuilt]]`` could never catch a stale one.
+     - moderate
+     - Every view builds under ``build/``; ``make views`` copies on purpose.
+     - signoff ``rebuilt`` on ``lef/*.lef`` against ``build/lef/*.lef``.
+   * - DR-10
+     - The common-mode loop drove the whole sink, so a pad held high pulled up to 87 mA.
+     - moderate
+     - Fixed 3.2 mA BIAS sink and a trim branch of at most 0.6 mA under loop control.
+     - tx_short_circuit row (build step 2).
+   * - DR-11
+     - A quarter-strength restore pMOS gave the receiver's held-high node a critical charge 0.56 to
+       0.72 times that of sg13g2_buf_1.
+     - moderate
+     - Restore pMOS at least as strong as the output pMOS of sg13g2_buf_1 (1.12/0.13 um), pull-downs
+       scaled to keep the ratio rule.
+     - ``tests/test_rx_schematic.py`` holds the sizes to the rule; the seu_rx row comes with the
+       upset study (build step 7).
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification. None of the parts they concern
+except the receiver is built, so their rules are recorded here for those parts, and each has a
+project row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - rule for the part
+     - state
+   * - R2-1
+     - With a pad shorted to VDDH or the cable open, the hv switch acts as a follower and puts about
+       2.3 V on the lv sink devices, which tx.ishort_ma cannot see.
+     - lvds_tx_1 puts an hv nMOS cascode above the fixed sink and the trim branch, biased to hold every
+       lv drain under 1.32 V, and its bench reports that voltage with shorted and open pads.
+     - not built yet (``kit:cell:lvds_tx_1``)
+   * - R2-2
+     - Slow nMOS is only simulated hot, while the level shifter is weakest cold, at sf, -40 C and
+       VDDH 3.465 V.
+     - Driver, receiver and bias benches also run at ss and sf at -40 C and report the worse figure.
+       The level shifter is sized at sf, -40 C, VDD 1.08 V and VDDH 3.465 V.
+     - The receiver schematic sweep runs cold; the benches are not built yet
+       (``kit:bench:cold_slow_corners``).
+   * - R2-3
+     - A hit on the common-mode loop can push the output common mode out of the receiver's range for
+       several bits without a sign change, so it never counts as an upset.
+     - The upset study also counts a driver upset when the output common mode leaves 1.0 to 1.5 V or
+       the swing falls under 50 mV for more than 20 ps.
+     - not built yet (``kit:study:upset_common_mode``)
+   * - R2-4
+     - With the termination on another die, opposite rppd corners give 457 or 243 mV of swing.
+     - The bias reference resistor becomes trimmable, and tx.vod_mv is also run with driver and
+       termination at opposite rppd corners.
+     - not built yet (``kit:bench:tx_far_termination``)
+   * - R2-5
+     - Receiver delay and rate are only specified at 200 mV input, so a bench at VCM 1.25 V passes
+       while VCM 1.0 V at ss starves the tail.
+     - The receiver delay and rate benches run at VCM 1.0, 1.25 and 1.5 V and report the largest
+       delay and the lowest rate.
+     - The schematic sweep reports the delay at each VCM (doc/rx.rst); the rx bench is not built yet
+       (``kit:bench:rx_speed_vcm``).

@@ -87,6 +87,8 @@ def osdi_files():
 
 
 def header(corner, mismatch=False):
+    # ngspice 45 starts two OpenMP threads for the device models whatever OMP_NUM_THREADS says,
+    # so num_threads is set before the netlist is parsed.
     models = model_dir()
     suffix = "_mismatch" if mismatch else ""
     params = {"vdd": corner.vdd, **corner.params}

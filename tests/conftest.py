@@ -51,8 +51,9 @@ def read_misses(path=MISSES):
 def pytest_collection_modifyitems(config, items):
     misses = read_misses()
     known = {item.nodeid for item in items}
+    files = {nodeid.split("::")[0] for nodeid in known}
     for nodeid, reason in misses.items():
-        if nodeid not in known:
+        if nodeid.split("::")[0] in files and nodeid not in known:
             raise pytest.UsageError(f"misses.txt lists {nodeid}, which is no test")
     for item in items:
         if item.nodeid in misses:

@@ -9,7 +9,7 @@ from lvdscells import spice
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "lvds_rx_1.spice"
 TEMPLATE = ROOT / "tests" / "cases" / "rx_schematic_sweep.sp"
-RUNS = ROOT / "build" / "helpers" / "rx"
+RUNS = ROOT / "build" / "helpers" / "rx2"
 
 CORNERS = ["tt", "ss", "sf", "fs", "ss_cold", "sf_cold"]
 DATASHEET_CORNERS = ["tt", "ss"]
@@ -31,10 +31,12 @@ TPD_MAX_PS = 600
 RATE_MIN_MBPS = 800
 RATIO_MARGIN_MIN_MV = 100
 SWING_SHARE = 0.05  # outputs within 5 % of a rail
+IREF = 20e-6
+IREF_HIGH = 24e-6  # top of the bias_current row
 
 FIGURES = [
-    "rx.gain", "rx.follow_mid_v", "rx.follow_high_v", "rx.follow_low_v",
-    "rx.ivdd_ua", "rx.out_high_mv", "rx.out_low_mv",
+    "rx.gain", "rx.drive_mid_v", "rx.drive_high_v", "rx.drive_low_v",
+    "rx.ivdd_ua", "rx.ivdd_bias_high_ua", "rx.out_high_mv", "rx.out_low_mv",
     "rx_hazards.ratio_margin_mv", "rx.restore_ua", "rx.pull_on_ua", "rx.pull_off_ua",
     "rx.restore_over_on", "rx.off_over_restore",
     "rx.vth_up_mv", "rx.vth_down_mv", "rx.vth_mv", "rx.tpd_ps", "rx.rate_mbps",
@@ -128,7 +130,10 @@ def instances(text):
 
 
 def replica():
-    """Pull-down against a fully-on restore pMOS, and the output inverter shorted on itself."""
+    """Pull-down against a fully-on restore pMOS, and the output inverter shorted on itself.
+
+    The pull-down gate is driven to the level that GP or GN takes in the cell at the static point.
+    """
     rows = instances(CELL.read_text())
 
     def find(model, **nodes):
@@ -138,16 +143,16 @@ def replica():
                 return " ".join(words[6:])
         raise LookupError(f"no {model} with {nodes} in {CELL}")
 
-    pull = find("sg13_lv_nmos", drain="RN", gate="FP")
+    pull = find("sg13_lv_nmos", drain="RN", gate="GP")
     restore = find("sg13_lv_pmos", drain="RN", gate="RP")
-    inverter_n = find("sg13_lv_nmos", gate="RN")
-    inverter_p = find("sg13_lv_pmos", gate="RN")
+    inverter_n = find("sg13_lv_nmos", drain="Q", gate="RN")
+    inverter_p = find("sg13_lv_pmos", drain="Q", gate="RN")
     return "\n".join([
-        f"XCPULL contest follow 0 0 sg13_lv_nmos {pull}",
+        f"XCPULL contest drive 0 0 sg13_lv_nmos {pull}",
         f"XCRESTORE contest 0 vdd vdd sg13_lv_pmos {restore}",
         f"XIPULL invmid invmid 0 0 sg13_lv_nmos {inverter_n}",
         f"XIRESTORE invmid invmid vdd vdd sg13_lv_pmos {inverter_p}",
-        f"XAPULL pulld follow 0 0 sg13_lv_nmos {pull}",
+        f"XAPULL pulld drive 0 0 sg13_lv_nmos {pull}",
         f"XARESTORE 0 0 restores vdd sg13_lv_pmos {restore}",
     ])
 
@@ -163,6 +168,8 @@ def deck(corner, vcm):
         "CELL": str(CELL),
         "VCM": f"{vcm:g}",
         "VDD": f"{corner.vdd:g}",
+        "IREF": f"{IREF:g}",
+        "IREF_HIGH": f"{IREF_HIGH:g}",
         "SPAN": f"{SPAN:g}",
         "RAMP_P": differential(ramp, vcm, 1),
         "RAMP_N": differential(ramp, vcm, -1),
@@ -171,7 +178,7 @@ def deck(corner, vcm):
         "REPLICA": replica(),
         "GAIN_HIGH": f"{vcm + 0.005:g}",
         "GAIN_LOW": f"{vcm - 0.005:g}",
-        "GAIN_STEP": "0.01",
+        "GAIN_STEP": "0.02",
         "STATIC_HIGH": f"{vcm + AMPLITUDE / 2:g}",
         "STATIC_LOW": f"{vcm - AMPLITUDE / 2:g}",
         "STEP": f"{step:g}",
@@ -204,13 +211,25 @@ def sweep():
 
 
 def table(results):
-    lines = ["corner   VCM   gain  vth+  vth-  tpd  rate  margin  ivdd  high   low"]
+    lines = ["corner   VCM   gain  vth+  vth-  tpd  rate  margin  ivdd  ivdd24  high   low"]
     for (corner, vcm), figures in results.items():
         lines.append(
             f"{corner:8s} {vcm:4.2f} {figures['rx.gain']:5.2f} {figures['rx.vth_up_mv']:5.1f} "
             f"{figures['rx.vth_down_mv']:5.1f} {figures['rx.tpd_ps']:4.0f} {figures['rx.rate_mbps']:5.0f} "
             f"{figures['rx_hazards.ratio_margin_mv']:6.0f} {figures['rx.ivdd_ua']:5.0f} "
+            f"{figures['rx.ivdd_bias_high_ua']:7.0f} "
             f"{figures['rx.out_high_mv']:5.0f} {figures['rx.out_low_mv']:5.0f}"
+        )
+    return "\n".join(lines)
+
+
+def currents(results):
+    lines = ["corner   VCM   drive+  drive-  restore  on     off     restore/on  off/restore"]
+    for (corner, vcm), figures in results.items():
+        lines.append(
+            f"{corner:8s} {vcm:4.2f} {figures['rx.drive_high_v']:6.3f} {figures['rx.drive_low_v']:7.3f} "
+            f"{figures['rx.restore_ua']:8.1f} {figures['rx.pull_on_ua']:6.0f} {figures['rx.pull_off_ua']:7.3f} "
+            f"{figures['rx.restore_over_on']:11.3f} {figures['rx.off_over_restore']:12.2e}"
         )
     return "\n".join(lines)
 
@@ -222,6 +241,7 @@ def results():
     outcome = sweep()
     RUNS.mkdir(parents=True, exist_ok=True)
     (RUNS / "sweep.txt").write_text(table(outcome) + "\n")
+    (RUNS / "currents.txt").write_text(currents(outcome) + "\n")
     print("\n" + table(outcome))
     return outcome
 
@@ -252,6 +272,7 @@ def test_datasheet(results, corner):
     for vcm in COMMON_MODES:
         figures = results[corner, vcm]
         assert figures["rx.ivdd_ua"] <= IVDD_MAX_UA, (vcm, figures["rx.ivdd_ua"])
+        assert figures["rx.ivdd_bias_high_ua"] <= IVDD_MAX_UA, (vcm, figures["rx.ivdd_bias_high_ua"])
         assert figures["rx.tpd_ps"] <= TPD_MAX_PS, (vcm, figures["rx.tpd_ps"])
         assert figures["rx.rate_mbps"] >= RATE_MIN_MBPS, (vcm, figures["rx.rate_mbps"])
 

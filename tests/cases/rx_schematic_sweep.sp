@@ -5,7 +5,7 @@ lvds_rx_1 schematic sweep
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 VDDS vdds 0 {vdd}
-IREF vdd bias 20u
+IREF vdd bias @IREF@
 XBIAS bias bias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * STATIC POINT
@@ -30,7 +30,7 @@ CTQ tq 0 10f
 CTQN tqn 0 10f
 
 * RATIO REPLICA
-VFOLLOW follow 0 0
+VDRIVE drive 0 0
 VPULL vdd pulld 0
 VRESTORE vdd restores 0
 @REPLICA@
@@ -54,23 +54,23 @@ echo "rx.gain = $&gain"
 alter VSP dc = @VCM@
 alter VSN dc = @VCM@
 op
-let fmid = v(xs.fp)
-echo "rx.follow_mid_v = $&fmid"
+let dmid = v(xs.gp)
+echo "rx.drive_mid_v = $&dmid"
 alter VSP dc = @STATIC_HIGH@
 alter VSN dc = @STATIC_LOW@
 op
-let fhigh = v(xs.fp)
-let flow = v(xs.fn)
+let dhigh = v(xs.gp)
+let dlow = v(xs.gn)
 let iplus = -i(VDDS)
-set fhigh = "$&fhigh"
-set flow = "$&flow"
+set dhigh = "$&dhigh"
+set dlow = "$&dlow"
 set iplus = "$&iplus"
 let qhigh = v(sq)
 let qnlow = v(sqn)
 set qhigh = "$&qhigh"
 set qnlow = "$&qnlow"
-echo "rx.follow_high_v = $&fhigh"
-echo "rx.follow_low_v = $&flow"
+echo "rx.drive_high_v = $&dhigh"
+echo "rx.drive_low_v = $&dlow"
 alter VSP dc = @STATIC_LOW@
 alter VSN dc = @STATIC_HIGH@
 op
@@ -88,8 +88,21 @@ echo "rx.ivdd_ua = $&ivdd"
 echo "rx.out_high_mv = $&outhigh"
 echo "rx.out_low_mv = $&outlow"
 
+* supply with the bias at the top of its range
+alter IREF dc = @IREF_HIGH@
+op
+let iminus = -i(VDDS)
+set iminus = "$&iminus"
+alter VSP dc = @STATIC_HIGH@
+alter VSN dc = @STATIC_LOW@
+op
+let iplus = -i(VDDS)
+let ivddhigh = 1e6 * (iplus + $iminus + abs(iplus - $iminus)) / 2
+echo "rx.ivdd_bias_high_ua = $&ivddhigh"
+alter IREF dc = @IREF@
+
 * contested level against inverter threshold
-alter VFOLLOW dc = $fhigh
+alter VDRIVE dc = $dhigh
 op
 let margin = 1000 * (v(invmid) - v(contest))
 let ion = 1e6 * i(VPULL)
@@ -100,7 +113,7 @@ echo "rx_hazards.ratio_margin_mv = $&margin"
 echo "rx.restore_ua = $&irestore"
 echo "rx.pull_on_ua = $&ion"
 echo "rx.restore_over_on = $&ratio"
-alter VFOLLOW dc = $flow
+alter VDRIVE dc = $dlow
 op
 let ioff = 1e6 * i(VPULL)
 let leak = ioff / $irestore

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as tpl
-from .magic import CellLayout, DeviceCell, Instance, Rect, generate_devices, mos, rppd
+from .magic import CellLayout, DeviceCell, Rect, generate_devices, mos, rppd
 from .route import Router
 from .rows import frame
 from .schematic import Device, read
@@ -12,33 +12,20 @@ NMOS_BOTTOM = 950
 HV_BOTTOM = 1300  # ThickGateOx keeps 0.86 um from the VSS edge
 PMOS_BOTTOM = 9300
 RAIL_VIA_Y = tpl.VDD_RAIL.low - 20  # Metal2 pad stays 0.105 um inside the top edge
-LOW_TRACKS = [1900 + 600 * i for i in range(9)]  # up to 6.7 um, clear of the BIAS via stacks
-HIGH_TRACKS = [8300 + 600 * i for i in range(10)]
+TRACK_PITCH = 510  # 0.30 um Metal3 at 0.21 um space
+LOW_BAND = (1600, 6700)  # under the BIAS via stacks
+HIGH_BAND = (8400, 13900)
 GAP = 700
 HV_GAP = 1300  # ThickGateOx to the next device's diffusion
 GATE_REACH = 550
 PIN_LENGTH = 1500
 RESISTOR_OFFSET = 1200
 RESISTOR_SPACE = 900  # EXTB.b between stacked rppd
+BRIDGE_SPACE = 700  # Metal4 bridges and BIAS stacks
 
 
 class FloorplanError(RuntimeError):
     pass
-
-
-@dataclass
-class Slot:
-    kind: str  # "resistors", "device" or "stack"
-    names: list
-    width: int = 0
-    gate_out: bool = False
-
-
-@dataclass
-class Plan:
-    cell: CellLayout
-    devices: dict
-    inst: dict = field(default_factory=dict)
 
 
 def device_cell(device: Device) -> DeviceCell:
@@ -57,8 +44,7 @@ def is_pmos(device: Device) -> bool:
 
 def rail_source(device: Device) -> bool:
     """Source reached on Metal1 straight from its rail."""
-    source = device.nodes[2]
-    return source == ("VDD" if is_pmos(device) else "VSS")
+    return device.nodes[2] == ("VDD" if is_pmos(device) else "VSS")
 
 
 def stacks(devices: dict, ports: list) -> list:
@@ -73,64 +59,80 @@ def stacks(devices: dict, ports: list) -> list:
     return found
 
 
-def floorplan(devices: dict, ports: list, order: list) -> list:
-    resistors = [n for n, d in devices.items() if d.model == "rppd"]
-    stacked = stacks(devices, ports)
-    in_stack = {n for pair in stacked for n in pair}
-    slots = [Slot("resistors", resistors)] if resistors else []
-    rest = [n for n in devices if n not in resistors and n not in in_stack]
-    ordered = [n for n in order if n in rest] + [n for n in rest if n not in order]
-    for name in ordered:
-        device = devices[name]
-        slots.append(Slot("device", [name], gate_out=not rail_source(device)))
-    slots += [Slot("stack", list(pair)) for pair in stacked]
-    return slots
+@dataclass
+class Rows:
+    """Device order of the two rows; the pMOS row starts above `anchor` of the nMOS row."""
+    nmos: list
+    pmos: list
+    anchor: str = ""
 
 
-def build(root: Path, run_dir: Path, name: str, order: list) -> CellLayout:
+def build(root: Path, run_dir: Path, name: str, rows: Rows) -> CellLayout:
     schematic = read(root / "cells" / f"{name}.spice", name)
-    devices = schematic.devices
-    ports = schematic.ports
+    devices, ports = schematic.devices, schematic.ports
     cells = {n: device_cell(d) for n, d in devices.items()}
     generate_devices(list(cells.values()), run_dir)
 
-    # PLACEMENT
+    def footprint(cell, orient="N"):
+        return CellLayout(name, tpl.SITE_WIDTH).place("probe", cell, 0, 0, orient).bbox
+
+    stacked = stacks(devices, ports)
+    in_stack = {n for pair in stacked for n in pair}
+    resistors = [n for n, d in devices.items() if d.model == "rppd"]
+    nmos = [n for n in rows.nmos if n in devices] + \
+        [n for n, d in devices.items() if not is_pmos(d) and d.model != "rppd" and n not in in_stack and n not in rows.nmos]
+    pmos = [n for n in rows.pmos if n in devices] + \
+        [n for n, d in devices.items() if is_pmos(d) and n not in in_stack and n not in rows.pmos]
+
+    # RESISTOR COLUMN
     placed = {}
     x = 800
+    y = 1200
+    right = x
+    for index, resistor in enumerate(resistors):
+        box = footprint(cells[resistor], "R90")
+        left = x + (index % 2) * RESISTOR_OFFSET
+        placed[resistor] = (left - box.x1, y - box.y1, "R90")
+        y += box.height + RESISTOR_SPACE
+        right = max(right, left + box.width)
+    start = right + GAP if resistors else x
 
-    def footprint(cell, orient="N"):
-        probe = CellLayout(name, tpl.SITE_WIDTH)
-        return probe.place("probe", cell, 0, 0, orient).bbox
+    # NMOS ROW
+    x = start
+    edges = {}
+    for n in nmos:
+        device = devices[n]
+        box = footprint(cells[n])
+        bottom = HV_BOTTOM if "hv" in device.model else NMOS_BOTTOM
+        placed[n] = (x - box.x1, bottom - box.y1, "N")
+        edges[n] = x
+        x += box.width + (0 if rail_source(device) else GATE_REACH)
+        x += HV_GAP if "hv" in device.model else GAP
+    nmos_end = x
 
-    for slot in floorplan(devices, ports, order):
-        if slot.kind == "resistors":
-            y = 1200
-            right = x
-            for index, resistor in enumerate(slot.names):
-                box = footprint(cells[resistor], "R90")
-                left = x + (index % 2) * RESISTOR_OFFSET
-                placed[resistor] = (left - box.x1, y - box.y1, "R90")
-                y += box.height + RESISTOR_SPACE
-                right = max(right, left + box.width)
-            x = right + GAP
-        elif slot.kind == "device":
-            device = devices[slot.names[0]]
-            box = footprint(cells[slot.names[0]])
-            bottom = PMOS_BOTTOM if is_pmos(device) else HV_BOTTOM if "hv" in device.model else NMOS_BOTTOM
-            placed[slot.names[0]] = (x - box.x1, bottom - box.y1, "N")
-            x += box.width + (GATE_REACH if slot.gate_out else 0)
-            x += HV_GAP if "hv" in device.model else GAP
-        else:
-            low, high = slot.names
-            low_box, high_box = footprint(cells[low]), footprint(cells[high])
-            origin = x - min(low_box.x1, high_box.x1)
-            placed[high] = (origin, PMOS_BOTTOM - high_box.y1, "N")
-            placed[low] = (origin, NMOS_BOTTOM - low_box.y1, "N")
-            x += max(low_box.width, high_box.width) + GAP + 400
+    # PMOS ROW
+    x = edges.get(rows.anchor, start)
+    for n in pmos:
+        box = footprint(cells[n])
+        placed[n] = (x - box.x1, PMOS_BOTTOM - box.y1, "N")
+        x += box.width + (0 if rail_source(devices[n]) else GATE_REACH) + GAP
+
+    # STACKED INVERTERS
+    x = max(x, nmos_end)
+    for low, high in stacked:
+        low_box, high_box = footprint(cells[low]), footprint(cells[high])
+        origin = x - min(low_box.x1, high_box.x1)
+        placed[high] = (origin, PMOS_BOTTOM - high_box.y1, "N")
+        placed[low] = (origin, NMOS_BOTTOM - low_box.y1, "N")
+        x += max(low_box.width, high_box.width) + GAP + 400
 
     cell = CellLayout(name, tpl.cell_width(tpl.sites_for(x + 400)))
     frame(cell)
     inst = {n: cell.place(n, cells[n], *placed[n]) for n in placed}
+    for n, i in inst.items():
+        # the drain is the signal node, so it takes the fewer stripes
+        if devices[n].model != "rppd" and int(cells[n].params["nf"]) % 2 == 0:
+            i.inner_drain = True
     missing = set(devices) - set(inst)
     if missing:
         raise FloorplanError(f"{name}: schematic devices without a place: {sorted(missing)}")
@@ -138,9 +140,51 @@ def build(root: Path, run_dir: Path, name: str, order: list) -> CellLayout:
     return cell
 
 
+@dataclass
+class Tap:
+    """One terminal's way to its net's track in a band."""
+    net: str
+    band: str  # "low" or "high"
+    x: int
+    y: int
+    start: str = "metal1"
+    clamp: tuple = ()  # y range the terminal's via may slide in
+
+
+@dataclass
+class Track:
+    net: str
+    band: str
+    xs: list = field(default_factory=list)
+    y: int = 0
+
+    @property
+    def span(self):
+        return min(self.xs), max(self.xs)
+
+
+def left_edge(tracks: list, band: tuple, name: str) -> None:
+    """Give each track a y in its band; tracks whose spans do not overlap share a y."""
+    rows = list(range(band[0], band[1] + 1, TRACK_PITCH))
+    ends = {}
+    for track in sorted(tracks, key=lambda t: t.span[0]):
+        for y in rows:
+            if ends.get(y, -10**9) + 1000 < track.span[0]:
+                track.y = y
+                ends[y] = track.span[1]
+                break
+        else:
+            raise FloorplanError(f"{name}: more tracks than the band holds")
+
+
 def route(cell: CellLayout, devices: dict, inst: dict, ports: list):
     router = Router(cell)
     mos_names = [n for n, d in devices.items() if d.model != "rppd"]
+    stacked = stacks(devices, ports)
+    in_stack = {n for pair in stacked for n in pair}
+    stack_outputs = {devices[low].nodes[0] for low, _ in stacked}
+    single_pins = {net for net in ports if net not in RAILS and net != "BIAS"
+                   and sum(node == net for d in devices.values() for node in d.nodes[:3]) == 1}
 
     # DEVICE METAL KNOWN TO THE ROUTER
     for n in mos_names:
@@ -151,34 +195,9 @@ def route(cell: CellLayout, devices: dict, inst: dict, ports: list):
             router.known(s, "metal1", stripe)
         router.known(g, "metal1", inst[n].gate())
 
-    # TRACKS
-    users: dict[str, set] = {}
-    for n, device in devices.items():
-        kind = "p" if is_pmos(device) else "n"
-        for net in device.nodes[:3]:
-            users.setdefault(net, set()).add(kind)
-    stacked = {n for pair in stacks(devices, ports) for n in pair}
-    single_pins = {net for net in ports if net not in RAILS and net != "BIAS"
-                   and _terminals(devices, net) == 1}
-    stack_outputs = {devices[low].nodes[0] for low, _ in stacks(devices, ports)}
-    signal = sorted(net for net in users if net not in RAILS and net != "BIAS"
-                    and net not in single_pins and net not in stack_outputs)
-    low, high = list(LOW_TRACKS), list(HIGH_TRACKS)
-    tracks = {"BIAS": tpl.BIAS_CENTRE}
-    for net in sorted(signal, key=lambda n: (len(users[n]), n)):
-        # nMOS-only nets take the low tracks, pMOS-only the high ones, shared nets what is left
-        pool = high if users[net] == {"p"} else low if users[net] == {"n"} else (low or high)
-        if not pool:
-            raise FloorplanError(f"{cell.name}: more nets than tracks")
-        tracks[net] = pool.pop(0)
-    spans: dict[str, list] = {}
-
-    def to_track(net, x, y_from, start="metal1"):
-        router.riser(net, x, y_from, tracks[net], start)
-        spans.setdefault(net, []).append(x)
-
-    def on_stripe(stripe, net):
-        return min(max(tracks[net], stripe.y1 + 250), stripe.y2 - 250)
+    taps: list[Tap] = []
+    bias_x: list[int] = []
+    pins = []
 
     def to_vdd(x, y_from, start="metal1"):
         if start == "metal1":
@@ -193,16 +212,13 @@ def route(cell: CellLayout, devices: dict, inst: dict, ports: list):
             rect = Rect(stripe.x1, tpl.VSS_RAIL.high - 100, stripe.x2, stripe.y1 + 10)
         router.wire(net, "metal1", rect)
 
-    def stripe_net(n, net, stripe):
-        device = devices[n]
-        if net == ("VDD" if is_pmos(device) else "VSS"):
-            to_rail(net, stripe, up=is_pmos(device))
-        elif net == "VDD":
-            to_vdd(stripe.cx, stripe.cy)
-        elif net == "VSS":
-            raise FloorplanError(f"{cell.name}: {n} has a pMOS terminal on VSS")
+    def terminal(n, net, x, y, clamp=()):
+        band = "high" if is_pmos(devices[n]) else "low"
+        if net == "BIAS":
+            router.riser("BIAS", x, y, tpl.BIAS_CENTRE)
+            bias_x.append(x)
         else:
-            to_track(net, stripe.cx, on_stripe(stripe, net))
+            taps.append(Tap(net, band, x, y, clamp=clamp))
 
     # RESISTORS
     for n, device in devices.items():
@@ -214,19 +230,24 @@ def route(cell: CellLayout, devices: dict, inst: dict, ports: list):
             if net == "VDD":
                 to_vdd(head.cx, head.cy, start="metal2")
             else:
-                to_track(net, head.cx, head.cy, start="metal2")
+                taps.append(Tap(net, "low", head.cx, head.cy, start="metal2"))
 
     # TRANSISTORS
-    pins = []
     for n in mos_names:
-        if n in stacked:
+        if n in in_stack:
             continue
         device = devices[n]
         d, g, s = device.nodes[:3]
-        for stripe in inst[n].drains():
-            stripe_net(n, d, stripe)
-        for stripe in inst[n].sources():
-            stripe_net(n, s, stripe)
+        for net, stripes in ((d, inst[n].drains()), (s, inst[n].sources())):
+            for stripe in stripes:
+                if net == ("VDD" if is_pmos(device) else "VSS"):
+                    to_rail(net, stripe, up=is_pmos(device))
+                elif net == "VDD":
+                    to_vdd(stripe.cx, stripe.cy)
+                elif net in RAILS:
+                    raise FloorplanError(f"{cell.name}: {n} has a pMOS terminal on VSS")
+                else:
+                    terminal(n, net, stripe.cx, stripe.cy, clamp=(stripe.y1 + 250, stripe.y2 - 250))
         bar = inst[n].gate()
         if rail_source(device):
             x = inst[n].sources()[0].cx
@@ -239,10 +260,10 @@ def route(cell: CellLayout, devices: dict, inst: dict, ports: list):
             router.wire(g, "metal2", rect)
             pins.append((g, rect, "input"))
         else:
-            to_track(g, x, bar.cy)
+            terminal(n, g, x, bar.cy)
 
     # STACKED INVERTERS
-    for low_name, high_name in stacks(devices, ports):
+    for low_name, high_name in stacked:
         out, gate_net = devices[low_name].nodes[:2]
         low, high = inst[low_name], inst[high_name]
         for stripe in low.sources():
@@ -260,21 +281,56 @@ def route(cell: CellLayout, devices: dict, inst: dict, ports: list):
         source = low.sources()[0]
         joint = Rect(source.x1, low.gate().y1, source.x2, high.gate().y2)
         router.wire(gate_net, "metal1", joint)
-        to_track(gate_net, source.cx, min(max(tracks[gate_net], joint.y1 + 250), joint.y2 - 250))
+        taps.append(Tap(gate_net, "low", source.cx, joint.y1 + 250, clamp=(joint.y1 + 250, joint.y2 - 250)))
 
-    # METAL3 TRACKS AND THE BIAS DROP
-    for net, xs in spans.items():
-        router.horizontal(net, "metal3", tracks[net], min(xs), max(xs), 400 if net == "BIAS" else None)
-    for x in sorted(set(spans.get("BIAS", []))):
-        router.via("BIAS", "via3", x, tracks["BIAS"])
-        router.via("BIAS", "via4", x, tracks["BIAS"])
+    # TRACKS, ONE A NET AND BAND, SHARED WHERE SPANS ALLOW
+    tracks: dict[tuple, Track] = {}
+    for tap in taps:
+        tracks.setdefault((tap.net, tap.band), Track(tap.net, tap.band)).xs.append(tap.x)
+
+    # METAL4 BRIDGES BETWEEN THE BANDS OF SHARED NETS
+    taken = sorted(set(bias_x))
+    bridges = {}
+    for net in sorted({t.net for t in tracks.values()}):
+        if (net, "low") not in tracks or (net, "high") not in tracks:
+            continue
+        low, high = tracks[net, "low"], tracks[net, "high"]
+        lo = max(low.span[0], high.span[0])
+        hi = min(low.span[1], high.span[1])
+        if lo > hi:
+            lo, hi = sorted((low.span[1], high.span[0]) if low.span[1] < high.span[0] else (high.span[1], low.span[0]))
+        candidates = sorted(range(lo - lo % 5, hi + 1, 240), key=lambda c: abs(c - (lo + hi) // 2))
+        x = next((c for c in candidates if all(abs(c - t) >= BRIDGE_SPACE for t in taken)), None)
+        if x is None:
+            x = max(taken + [hi]) + BRIDGE_SPACE
+        taken.append(x)
+        bridges[net] = x
+        low.xs.append(x)
+        high.xs.append(x)
+
+    left_edge([t for t in tracks.values() if t.band == "low"], LOW_BAND, cell.name)
+    left_edge([t for t in tracks.values() if t.band == "high"], HIGH_BAND, cell.name)
+
+    # RISERS AND TRACKS
+    for tap in taps:
+        y_track = tracks[tap.net, tap.band].y
+        y_from = min(max(y_track, tap.clamp[0]), tap.clamp[1]) if tap.clamp else tap.y
+        router.riser(tap.net, tap.x, y_from, y_track, tap.start)
+    for track in tracks.values():
+        router.horizontal(track.net, "metal3", track.y, *track.span)
+    if bias_x:
+        router.horizontal("BIAS", "metal3", tpl.BIAS_CENTRE, min(bias_x), max(bias_x), 400)
+        for x in sorted(set(bias_x)):
+            router.via("BIAS", "via3", x, tpl.BIAS_CENTRE)
+            router.via("BIAS", "via4", x, tpl.BIAS_CENTRE)
+    for net, x in bridges.items():
+        low, high = tracks[net, "low"].y, tracks[net, "high"].y
+        router.via(net, "via3", x, low)
+        router.via(net, "via3", x, high)
+        router.vertical(net, "metal4", x, low, high)
 
     # PINS
     for net, rect, direction in sorted(pins, key=lambda p: ports.index(p[0])):
         cell.port(net, "metal2", rect, direction=direction)
 
     router.check()
-
-
-def _terminals(devices: dict, net: str) -> int:
-    return sum(1 for d in devices.values() for node in d.nodes[:3] if node == net)

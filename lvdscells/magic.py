@@ -171,6 +171,7 @@ class Instance:
     x: int
     y: int
     orient: str = "N"
+    inner_drain: bool = False  # drain on the inner stripes of an even finger count
 
     def map(self, rect: Rect) -> Rect:
         (a, b, c, d), _ = ORIENTATIONS[self.orient]
@@ -197,10 +198,12 @@ class Instance:
                 "sg13_hv_nmos": "hvndiffc", "sg13_hv_pmos": "hvpdiffc"}[self.cell.kind]
 
     def drains(self) -> list:
-        return sorted((self.map(r) for r in self._stripes()[0::2]), key=lambda r: r.x1)
+        group = self._stripes()[1::2] if self.inner_drain else self._stripes()[0::2]
+        return sorted((self.map(r) for r in group), key=lambda r: r.x1)
 
     def sources(self) -> list:
-        return sorted((self.map(r) for r in self._stripes()[1::2]), key=lambda r: r.x1)
+        group = self._stripes()[0::2] if self.inner_drain else self._stripes()[1::2]
+        return sorted((self.map(r) for r in group), key=lambda r: r.x1)
 
     def gate(self) -> Rect:
         """Metal1 over the joined gate contacts."""

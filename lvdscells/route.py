@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from .magic import CellLayout, Rect
 
 VIA = 200  # drawn via box, one 0.19 um cut
-WIRE = {"metal1": 210, "metal2": 210, "metal3": 300, "metal4": 300, "metal5": 300}
+WIRE = {"metal1": 210, "metal2": 210, "metal3": 210, "metal4": 210, "metal5": 300}
 SPACE = {"metal1": 180, "metal2": 210, "metal3": 210, "metal4": 210, "metal5": 210}
 VIA_LAYERS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"),
               "via3": ("metal3", "metal4"), "via4": ("metal4", "metal5")}
@@ -43,13 +43,15 @@ class Router:
         self.layout.rect(layer, rect)
         self.shapes.append(Shape(net, layer, rect))
 
-    def via(self, net: str, kind: str, x: int, y: int, horizontal: str = "metal2"):
-        """One cut centred at x, y; both metals get an endcap along the wire they join."""
+    def via(self, net: str, kind: str, x: int, y: int, alone: bool = True):
+        """One cut centred at x, y; both metals get an endcap, and a lone pad its minimum area."""
         half = VIA // 2
         self.layout.rect(kind, Rect(x - half, y - half, x + half, y + half))
         side = CUT // 2 + SIDE
         for layer in VIA_LAYERS[kind]:
-            along = max(CUT // 2 + ENDCAP, _grid(MIN_AREA[layer] / (2 * side) / 2))
+            along = CUT // 2 + ENDCAP
+            if alone:
+                along = max(along, _grid(MIN_AREA[layer] / (2 * side) / 2))
             if layer in ("metal1", "metal3", "metal5"):
                 pad = Rect(x - along, y - side, x + along, y + side)
             else:
@@ -68,10 +70,11 @@ class Router:
 
     def riser(self, net: str, x: int, y_from: int, y_to: int, start: str = "metal1"):
         """Metal2 from a terminal at y_from to a Metal3 track at y_to."""
+        long = abs(y_to - y_from) * WIRE["metal2"] >= MIN_AREA["metal2"]
         if start == "metal1":
-            self.via(net, "via1", x, y_from)
+            self.via(net, "via1", x, y_from, alone=not long)
         self.vertical(net, "metal2", x, y_from, y_to)
-        self.via(net, "via2", x, y_to)
+        self.via(net, "via2", x, y_to, alone=not long)
 
     def check(self):
         by_layer: dict[str, list[Shape]] = {}

@@ -19,6 +19,7 @@ cells: $(PY)
 
 views: cells
 	cp build/lef/*.lef lef/
+	$(PY) -m lvdscells.benchgen --out benches
 
 lock:
 	signoff lock

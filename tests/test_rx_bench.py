@@ -67,3 +67,7 @@ def test_supply_reads_the_receiver_current(tmp_path):
 def test_receiver_that_never_switches_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         run_bench(tmp_path, comparator(0.5, -0.5))
+
+
+def test_committed_bench_is_the_generated_one(root):
+    assert (root / "benches" / "rx.sp").read_text() == rx_deck()

@@ -7,7 +7,7 @@ A small row-based LVDS cell kit for IHP SG13G2, meant for a read-out link that m
 | cell | function | state |
 |---|---|---|
 | lvds_term_100 | differential termination, two 50 ohm rppd halves with a centre tap CT | layout, LEF, functional Verilog, `term` bench |
-| lvds_rx_1 | 1.2 V receiver with hv input pair, rppd loads, source followers and a CVSL-style restore | layout, LEF, functional Verilog, schematic sweep |
+| lvds_rx_1 | 1.2 V receiver: hv input pair with rppd loads, a steering pair whose mirrored currents drive the CVSL-style restore push-pull, and output inverters (doc/rx.rst) | layout, LEF, functional Verilog, `rx` bench, schematic sweep |
 
 The rest of the plan (bias, driver, converter, tap, fill, decap, CPL buffer and the routed loop-back block) is listed in `signoff/pending` until it is built. Every cell sits on the 0.48 by 15.12 um site `lvds_site` (doc/template.rst).
 
@@ -34,12 +34,12 @@ The machine must provide these on `PATH`, with `PDK_ROOT` pointing at the kit fo
 
 | path | content |
 |---|---|
-| `lvdscells/` | row template, Magic writer and runner, router, EXTBlock step, contact count, cell generators |
+| `lvdscells/` | row template, Magic writer and runner, two-row placer and router, EXTBlock step, contact count, bench generator, cell generators |
 | `cells/` | schematics (`.spice`) and functional Verilog models |
 | `lef/` | committed LEF views, equal to the built ones (`[[rebuilt]]`) |
-| `benches/` | signoff benches |
+| `benches/` | signoff benches; `rx.sp` is written by `python -m lvdscells.benchgen` |
 | `signoff/` | `lvds.toml`, the locked `lvds.limits.toml` and `pending` |
 | `doc/` | template, receiver and design review notes |
-| `tests/` | pytest, own inputs in `tests/cases`, fault patches in `tests/faults` |
+| `tests/` | pytest, own inputs in `tests/cases`, fault patches in `tests/faults`, listed misses in `tests/misses.txt` |
 
 The locked limits are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here.

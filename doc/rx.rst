@@ -11,22 +11,22 @@ stage and two output inverters.
 - The input pair (XM1, XM2, hv nMOS 40/0.5 um) takes 100 uA from a tail of five
   BIAS units (XM3). The rppd loads (XR1, XR2, 0.5/7 um, about 3.8 kohm) drop about
   0.19 V at balance, so the pair stays saturated up to VCM 1.5 V.
-- The steering pair (XM4, XM5, lv nMOS 4/0.13 um) takes its gates from OUTP and
-  OUTN and shares 100 uA from five BIAS units (XM6). Its drain currents flow
+- The steering pair (XM4, XM5, lv nMOS 2/0.13 um) takes its gates from OUTP and
+  OUTN and shares 80 uA from four BIAS units (XM6). Its drain currents flow
   through the diode-connected pMOS XM7 (MP) and XM16 (MN).
-- Each pull-down gate is a push-pull node. GP is charged by XM17, a copy of the MP
-  current, and discharged by XM23, a copy of the MN current. GN is charged by
-  XM18 from MN and discharged by XM24 from MP. The discharge copies pass through
-  the pMOS XM19 and XM20 and the nMOS diodes XM22 (SN) and XM21 (SP) at a quarter
-  of the current, and XM23 and XM24 scale it back by four.
+- Each pull-down gate is a push-pull node. GP is charged by XM17, twice the MP
+  current, and discharged by XM23, twice the MN current. GN is charged by XM18
+  from MN and discharged by XM24 from MP. The discharge copies pass through the
+  pMOS XM19 and XM20 and the nMOS diodes XM22 (SN) and XM21 (SP) at two thirds
+  of the current, and XM23 and XM24 scale it by three.
 - GP and GN therefore sit at a rail whenever the steering pair is unbalanced. GP
   drives the pull-down XM8 on RN and GN drives XM9 on RP. The cross-coupled pMOS
   XM10 and XM11 restore the high side of RN and RP to VDD.
 - RN drives the inverter XM12/XM13 onto Q and RP drives XM14/XM15 onto QN, so the
   restore nodes carry no routed load. Q is high when INP is above INN.
 
-The cell draws no current from VDDH. The static supply current is the 200 uA of
-the two tails plus 25 uA in the sink branch (XM19 to XM22). Neither GP nor GN
+The cell draws no current from VDDH. The static supply current is the 180 uA of
+the two tails plus about 53 uA in the sink branch (XM19 to XM22). Neither GP nor GN
 carries static current, because at the rails one of its two devices is off.
 
 Ports
@@ -55,31 +55,31 @@ XM2       sg13_hv_nmos   40       0.5      8    1    input, drain OUTP
 XM3       sg13_lv_nmos   4        1        1    5    preamplifier tail, five BIAS units
 XR1       rppd           0.5      7        .    .    load VDD to OUTN
 XR2       rppd           0.5      7        .    .    load VDD to OUTP
-XM4       sg13_lv_nmos   4        0.13     1    1    steering pair, gate OUTP, drain MP
-XM5       sg13_lv_nmos   4        0.13     1    1    steering pair, gate OUTN, drain MN
-XM6       sg13_lv_nmos   4        1        1    5    steering tail STEER, five BIAS units
-XM7       sg13_lv_pmos   4        0.13     2    1    diode load MP
-XM16      sg13_lv_pmos   4        0.13     2    1    diode load MN
-XM17      sg13_lv_pmos   4        0.13     2    1    charges GP with the MP current
-XM18      sg13_lv_pmos   4        0.13     2    1    charges GN with the MN current
-XM19      sg13_lv_pmos   1        0.13     1    1    quarter of the MP current into SN
-XM20      sg13_lv_pmos   1        0.13     1    1    quarter of the MN current into SP
+XM4       sg13_lv_nmos   2        0.13     1    1    steering pair, gate OUTP, drain MP
+XM5       sg13_lv_nmos   2        0.13     1    1    steering pair, gate OUTN, drain MN
+XM6       sg13_lv_nmos   4        1        1    4    steering tail STEER, four BIAS units
+XM7       sg13_lv_pmos   1.5      0.13     1    1    diode load MP
+XM16      sg13_lv_pmos   1.5      0.13     1    1    diode load MN
+XM17      sg13_lv_pmos   3        0.13     2    1    charges GP with twice the MP current
+XM18      sg13_lv_pmos   3        0.13     2    1    charges GN with twice the MN current
+XM19      sg13_lv_pmos   1        0.13     1    1    two thirds of the MP current into SN
+XM20      sg13_lv_pmos   1        0.13     1    1    two thirds of the MN current into SP
 XM21      sg13_lv_nmos   0.25     0.13     1    1    diode SP
 XM22      sg13_lv_nmos   0.25     0.13     1    1    diode SN
-XM23      sg13_lv_nmos   1        0.13     1    1    discharges GP with four times SP
-XM24      sg13_lv_nmos   1        0.13     1    1    discharges GN with four times SN
-XM8       sg13_lv_nmos   3        0.13     1    1    pull-down of RN, gate GP
-XM9       sg13_lv_nmos   3        0.13     1    1    pull-down of RP, gate GN
-XM10      sg13_lv_pmos   1.12     0.13     1    1    restore of RN, gate RP
-XM11      sg13_lv_pmos   1.12     0.13     1    1    restore of RP, gate RN
-XM12      sg13_lv_nmos   1.5      0.13     1    1    inverter RN to Q
-XM13      sg13_lv_pmos   1.5      0.13     1    1    inverter RN to Q
-XM14      sg13_lv_nmos   1.5      0.13     1    1    inverter RP to QN
-XM15      sg13_lv_pmos   1.5      0.13     1    1    inverter RP to QN
+XM23      sg13_lv_nmos   0.75     0.13     1    1    discharges GP with three times SP
+XM24      sg13_lv_nmos   0.75     0.13     1    1    discharges GN with three times SN
+XM8       sg13_lv_nmos   4        0.13     1    1    pull-down of RN, gate GP
+XM9       sg13_lv_nmos   4        0.13     1    1    pull-down of RP, gate GN
+XM10      sg13_lv_pmos   1.5      0.13     1    1    restore of RN, gate RP
+XM11      sg13_lv_pmos   1.5      0.13     1    1    restore of RP, gate RN
+XM12      sg13_lv_nmos   2        0.13     1    1    inverter RN to Q
+XM13      sg13_lv_pmos   1        0.13     1    1    inverter RN to Q
+XM14      sg13_lv_nmos   2        0.13     1    1    inverter RP to QN
+XM15      sg13_lv_pmos   1        0.13     1    1    inverter RP to QN
 ========  =============  =======  =======  ===  ===  ==========================================
 
-Every pMOS finger is at most 2 um wide and every nMOS finger at most 5 um. Every
-BIAS mirror device is the unit device, with m giving the count (ten units in all).
+Every pMOS finger is at most 1.5 um wide and every nMOS finger at most 5 um. Every
+BIAS mirror device is the unit device, with m giving the count (nine units in all).
 
 Why the follower drive was replaced
 -----------------------------------
@@ -154,13 +154,15 @@ We apply three rules:
 - (c) the restore pMOS is no weaker than the output pMOS of sg13g2_buf_1
   (1.12/0.13 um), to keep the critical charge of the held-high node.
 
-Rule (c) fixes XM10 and XM11 at 1.12/0.13 um. With the push-pull drive the on
-gate is within 13 mV of VDD at every point of the sweep, so rule (a) is the
-chapter's own case of a full-swing input. With the kit figures at 1.2 V and tt
-(401 uA/um for lv nMOS, 211 uA/um for lv pMOS) a 3 um pull-down gives 1.20 mA
-against 236 uA, a ratio of 0.20. The simulated ratio at tt is 0.18. The off gate
-is at most 11 mV above VSS, so rule (b) holds by construction and the pull-down
-width no longer trades one corner against another.
+Rule (c) sets a floor of 1.12/0.13 um for XM10 and XM11. They are 1.5 um wide to
+speed up the restore edge, and the pull-downs grow with them to 4 um, which keeps
+the width ratio of the first sizing. With the push-pull drive the on gate is
+within 33 mV of VDD at every point of the sweep, so rule (a) is
+the chapter's own case of a full-swing input. With the kit figures at 1.2 V and
+tt (401 uA/um for lv nMOS, 211 uA/um for lv pMOS) a 4 um pull-down gives 1.60 mA
+against 317 uA, a ratio of 0.20. The simulated ratio at tt is 0.18. The off gate
+is at most 51 mV above VSS, and the off pull-down carries at most 3e-5 of the
+restore current, so rule (b) holds with a wide margin.
 
 The sweep testbench measures GP and GN on the cell at +/-200 mV differential
 input. It then drives the gate of a replica of XM8 with those levels against a
@@ -168,18 +170,18 @@ replica of XM10, with the drain at VDD for the pull-down current, the restore
 gate at VSS and its drain at VSS for the restore current, and both replicas tied
 for the contested level. The output inverter's threshold comes from a replica of
 XM12/XM13 with input and output tied. The figures below are from
-``tests/test_rx_schematic.py`` at VCM 1.25 V (run folders
-``build/helpers/rx2/CORNER_vcm1.25``).
+``tests/test_rx_schematic.py`` at VCM 1.25 V with the layout wiring of the
+next sections (run folders ``build/helpers/rx3/CORNER_vcm1.25``).
 
 ==========  ========  ========  ==========  ==========  ==========  ================  ================
 corner      GP high   GN low    restore     on pull     off pull    restore / on (a)  off / restore (b)
 ==========  ========  ========  ==========  ==========  ==========  ================  ================
-tt          1.196 V   0.003 V   236.7 uA    1302 uA     0.0001 uA   0.18              5e-7
-ss          1.071 V   0.007 V   135.5 uA    701 uA      0.0009 uA   0.19              7e-6
-sf          1.072 V   0.007 V   198.6 uA    791 uA      0.0026 uA   0.25              1.3e-5
-fs          1.078 V   0.003 V   159.8 uA    1092 uA     0.0000 uA   0.15              5e-8
-ss, -40 C   1.079 V   0.000 V   141.4 uA    780 uA      0.0000 uA   0.18              2e-9
-sf, -40 C   1.079 V   0.000 V   205.2 uA    874 uA      0.0000 uA   0.23              4e-9
+tt          1.184 V   0.023 V   315.4 uA    1729 uA     0.0000 uA   0.18              9e-7
+ss          1.053 V   0.040 V   179.6 uA    916 uA      0.0029 uA   0.20              1.6e-5
+sf          1.059 V   0.033 V   264.5 uA    1045 uA     0.0068 uA   0.25              2.6e-5
+fs          1.067 V   0.024 V   213.9 uA    1454 uA     0.0000 uA   0.15              1e-7
+ss, -40 C   1.075 V   0.008 V   189.3 uA    1056 uA     0.0000 uA   0.18              2e-9
+sf, -40 C   1.076 V   0.005 V   274.5 uA    1189 uA     0.0000 uA   0.23              4e-9
 ==========  ========  ========  ==========  ==========  ==========  ================  ================
 
 Rule (a) gives 0.15 to 0.25 over the six corners, inside or just past the stronger
@@ -193,21 +195,21 @@ GP rises when the MP current exceeds the MN current, so the decision is taken
 where the steering pair is balanced and not where a pull-down current crosses the
 restore current. Its offset is that of the mirrors and the steering pair divided
 by the preamplifier gain. In the sweep the up and down thresholds agree within
-0.1 mV at every point, so they contain no systematic offset. We take the 4 to 6 mV
-to be mostly the response time at the ramp's 2 mV/ns, which this deck cannot
-separate from hysteresis.
+0.1 mV at every point, so they contain no systematic offset. They grew from 4 to
+6 mV in the first sizing to 7 to 16 mV. At balance GP now sits at 0.84 V at tt
+(0.70 V before), so the charge copy is stronger than the discharge copy, and the
+input must overcome that difference in both directions. The narrow XM21 and XM22
+(0.25 um) are the likely cause, because the three-to-one ratio against XM23 is
+not exact at that width. A wider XM23 and XM24 would recentre GP, which we have
+not run.
 
-The delay path at ss and VCM 1.25 V (transient in ``build/helpers/rx2/diag/final_ss``)
-splits as follows for the slower output. The preamplifier outputs cross 104 ps
-after the input, MP and MN cross 47 ps later and GP and GN another 138 ps later.
-RN falls through VDD/2 41 ps after that, RP rises through it 86 ps later through
-the 1.12 um restore pMOS, and QN crosses 64 ps after RP, 480 ps after the input.
-The inverters are 1.5/1.5 um,
-which puts their threshold low and lets QN and Q follow the slow rising edge of the
-restore nodes early. The 4 um steering pair and pMOS mirrors, the 3 um pull-downs
-and the quarter-current sink branch were each chosen from runs at tt, ss and ss at
--40 C (``build/helpers/rx2/explore``), where each took 18 to 36 ps off the delay
-at ss.
+The delay path at ss and VCM 1.25 V with the layout wiring (transient in
+``build/helpers/rx3/diag/h4_ss``, rising input) splits as follows. The
+preamplifier outputs cross 137 ps after the input and MP and MN cross 64 ps
+later. GP passes VDD/2 at 330 ps and RN falls through it at 430 ps, while GN,
+on the discharge path, passes VDD/2 only at 469 ps. RP then rises through the
+restore pMOS and crosses VDD/2 at 547 ps, and QN falls at 616 ps. Q rises at
+552 ps. The falling input mirrors this (Q at 619 ps).
 
 Sweep results
 -------------
@@ -215,7 +217,8 @@ Sweep results
 ``tests/test_rx_schematic.py`` runs ``tests/cases/rx_schematic_sweep.sp`` on
 ``cells/lvds_rx_1.spice`` at VCM 1.0, 1.25 and 1.5 V over the four locked corners
 and ss and sf at -40 C, three ngspice processes at a time, each point in its own
-folder under ``build/helpers/rx2``. BIAS comes from 20 uA into one diode-connected
+folder under ``build/helpers/rx3``. Every instance carries the layout wiring of
+``LAYOUT_WIRING_FF`` (next section) as grounded capacitors. BIAS comes from 20 uA into one diode-connected
 unit device. The threshold is taken from a ramp of the differential input from
 -100 to +100 mV and back in 100 ns each way, and each direction starts from the
 opposite state, so the figure includes the hysteresis. Delay, swing, supply current
@@ -224,29 +227,29 @@ QN. The delay is the largest of the four input zero crossing to Q or QN VDD/2
 crossings at 400 Mb/s. The gain is (OUTP - OUTN) / (INP - INN) at balance. The
 supply current is also taken with the reference at 24 uA (IVDD at 24 uA), the top
 of the bias_current row. The table is the one the test printed and kept in
-``build/helpers/rx2/sweep.txt``.
+``build/helpers/rx3/sweep.txt``.
 
 =========  =====  =====  ===========  ===========  ========  =========  ========  ========  ==============
 corner     VCM    gain   vth up (mV)  vth down     tpd (ps)  rate       margin    IVDD      IVDD at 24 uA
 =========  =====  =====  ===========  ===========  ========  =========  ========  ========  ==============
-tt         1.00   2.60   3.9          3.9          394       2000       527 mV    225 uA    261 uA
-tt         1.25   2.74   3.8          3.8          392       2000       527 mV    230 uA    268 uA
-tt         1.50   2.80   3.7          3.7          390       2000       527 mV    235 uA    275 uA
-ss         1.00   2.25   5.7          5.7          486       2000       474 mV    220 uA    252 uA
-ss         1.25   2.36   5.5          5.5          482       2000       474 mV    223 uA    258 uA
-ss         1.50   2.27   5.7          5.7          476       2000       474 mV    231 uA    271 uA
-sf         1.00   2.11   5.8          5.8          434       2000       485 mV    226 uA    261 uA
-sf         1.25   2.21   5.7          5.7          432       2000       485 mV    230 uA    267 uA
-sf         1.50   2.10   5.8          5.8          430       2000       485 mV    239 uA    281 uA
-fs         1.00   2.99   5.2          5.2          420       2000       464 mV    215 uA    250 uA
-fs         1.25   3.14   4.9          4.9          416       2000       464 mV    221 uA    258 uA
-fs         1.50   3.12   4.8          4.8          408       2000       464 mV    227 uA    266 uA
-ss -40 C   1.00   3.03   4.8          4.8          480       2000       491 mV    197 uA    232 uA
-ss -40 C   1.25   3.22   4.6          4.6          476       2000       492 mV    205 uA    242 uA
-ss -40 C   1.50   3.29   4.5          4.5          470       2000       492 mV    212 uA    249 uA
-sf -40 C   1.00   2.85   4.5          4.5          426       2000       508 mV    205 uA    241 uA
-sf -40 C   1.25   3.02   4.4          4.4          424       2000       508 mV    213 uA    251 uA
-sf -40 C   1.50   3.08   4.3          4.3          420       2000       508 mV    220 uA    258 uA
+tt         1.00   2.60   9.1          9.1          516       2000       490 mV    247 uA    277 uA
+tt         1.25   2.74   8.4          8.5          512       2000       490 mV    246 uA    277 uA
+tt         1.50   2.80   8.1          8.1          512       2000       490 mV    247 uA    281 uA
+ss         1.00   2.25   15.5         15.5         626       2000       441 mV    237 uA    255 uA
+ss         1.25   2.36   13.9         13.9         620       2000       441 mV    236 uA    255 uA
+ss         1.50   2.27   13.7         13.7         614       2000       441 mV    246 uA    276 uA
+sf         1.00   2.11   12.0         12.0         562       2000       445 mV    243 uA    270 uA
+sf         1.25   2.21   11.3         11.3         558       2000       446 mV    243 uA    272 uA
+sf         1.50   2.10   11.5         11.5         552       2000       445 mV    255 uA    295 uA
+fs         1.00   2.99   14.5         14.5         550       2000       440 mV    233 uA    259 uA
+fs         1.25   3.14   12.7         12.7         544       2000       441 mV    231 uA    259 uA
+fs         1.50   3.12   11.9         11.9         534       2000       441 mV    237 uA    275 uA
+ss -40 C   1.00   3.03   8.2          8.3          600       2000       474 mV    199 uA    223 uA
+ss -40 C   1.25   3.22   7.4          7.5          594       2000       475 mV    201 uA    228 uA
+ss -40 C   1.50   3.29   7.0          7.1          588       2000       475 mV    205 uA    235 uA
+sf -40 C   1.00   2.85   7.1          7.1          536       2000       484 mV    205 uA    233 uA
+sf -40 C   1.25   3.02   6.7          6.7          534       2000       485 mV    208 uA    239 uA
+sf -40 C   1.50   3.08   6.5          6.5          530       2000       485 mV    213 uA    246 uA
 =========  =====  =====  ===========  ===========  ========  =========  ========  ========  ==============
 
 At every point Q and QN reach the rails at +/-200 mV (0 mV and VDD).
@@ -254,19 +257,99 @@ At every point Q and QN reach the rails at +/-200 mV (0 mV and VDD).
 Against the limits
 ------------------
 
-- Threshold (at most 50 mV): met, 5.8 mV worst.
-- Delay (at most 600 ps at tt and ss): met, 394 ps worst at tt and 486 ps at ss.
-  The cold corners give 420 to 480 ps.
-- Supply current (at most 300 uA): met, 235 uA worst at tt and ss, and 281 uA worst
-  over all corners with 24 uA units.
+- Threshold (at most 50 mV): met, 15.5 mV worst.
+- Delay (at most 600 ps at tt and ss): missed at ss, 614 to 626 ps. tt gives
+  512 to 516 ps and the cold corners 530 to 600 ps. This is the one failing row
+  of the test.
+- Supply current (at most 300 uA): met, 247 uA worst at tt and ss, 281 uA worst
+  at tt and ss with 24 uA units and 295 uA at sf.
 - Rate (at least 800 Mb/s): met, 2000 Mb/s at every point.
-- Ratio margin (at least 100 mV): met, 464 mV worst.
+- Ratio margin (at least 100 mV): met, 440 mV worst.
+
+Layout loading and resizing
+---------------------------
+
+The extracted layout (Magic extraction with wiring capacitance, 63.8 um row cell)
+of the first sizing gave 775 ps at ss and VCM 1.25 V, where the schematic gave
+482 ps. We add its wiring capacitance per net to every instance of the sweep as
+grounded capacitors (``LAYOUT_WIRING_FF`` in ``tests/test_rx_schematic.py``).
+On the first sizing this deck gives 734 ps at ss and 610 ps at tt
+(``build/helpers/rx3/explore/v0``), so it is about 40 ps short of the extraction
+at ss. We take that gap as the allowance between this deck and the layout.
+
+The wiring values are the extraction of the first layout. Where a device changed
+width we moved its drain net by 0.5 fF per um of drain width.
+
+======  ===============  ============  ========================================
+net     extracted (fF)   used (fF)     change
+======  ===============  ============  ========================================
+OUTP    17.6             17.6
+OUTN    13.3             13.3
+TAIL    14.5             14.5
+STEER   4.5              2.5           XM4, XM5 4 to 2 um
+MP      7.5              5.25          XM4 4 to 2 um, XM7 4 to 1.5 um
+MN      8.7              6.45          XM5 4 to 2 um, XM16 4 to 1.5 um
+GP      7.6              6.97          XM17 4 to 3 um, XM23 1 to 0.75 um
+GN      7.2              6.58          XM18 4 to 3 um, XM24 1 to 0.75 um
+SP      7.7              7.7
+SN      5.8              5.8
+RN      6.4              7.09          XM8 3 to 4 um, XM10 1.12 to 1.5 um
+RP      6.5              7.19          XM9 3 to 4 um, XM11 1.12 to 1.5 um
+Q       1.7              1.7           XM12 2 um, XM13 1 um, same total
+QN      1.7              1.7           XM14 2 um, XM15 1 um, same total
+======  ===============  ============  ========================================
+
+With the wiring, the first sizing loses most of its time on two nodes. The
+discharge path through the diode nodes SP and SN carried a quarter of the
+steered current into 8 fF of wiring, so the discharged gate node crossed VDD/2
+about 310 ps after MP and MN crossed. The restore pMOS and the inverters then
+took about 210 ps from RN to QN, because RN and RP each carry 6.5 fF of wiring.
+
+Each step below was taken in turn on a transient at ss and VCM 1.25 V with the
+wiring (``build/helpers/rx3/diag/NAME_ss``, made by ``diag.py`` and ``try.sh`` in
+``build/helpers/rx3``). The delay is the later of the Q and QN crossings after
+the input crossing.
+
+=====  ==============================================================  ========  =========
+run    change                                                          delay     step
+=====  ==============================================================  ========  =========
+v0     first sizing                                                    735 ps
+d3     four steering units, sink branch at half, charge and discharge  675 ps    -60 ps
+       copies at twice the diode current, pMOS diodes 1.5 um
+e6     steering pair 4 to 2 um                                         659 ps    -16 ps
+f3     inverters 2/1 um instead of 1.5/1.5 um                          646 ps    -13 ps
+f5     restore pMOS 1.5 um and pull-downs 4 um, inverters 2/1 um       636 ps    -23 ps
+h4     sink branch at two thirds, XM23 and XM24 at three times SP      616 ps    -20 ps
+=====  ==============================================================  ========  =========
+
+The first step only works with the smaller pMOS diodes. The same gains with
+4 um diodes (b0) gave 772 ps, and a half share with five steering units (a2,
+718 ps) drew 270 uA at 20 uA units at ss, too much for 24 uA units. These did
+not help and were dropped:
+
+- A gain of two with the sink branch kept at a quarter (d1, 755 ps), because SP
+  and SN then charge even more slowly.
+- A gain of three (e5, 682 ps against 675 ps for d3), because the larger XM17 and
+  XM18 add as much capacitance on GP and GN as they add current.
+- Pull-downs of 5 um with the 1.12 um restore (b2, +3 ps) and of 2.5 um (c3,
+  +115 ps). RN falls late when the pull-down only just outweighs the restore.
+- A restore stage scaled by two (f2, 2.24 um restore, 6 um pull-downs, 3/2 um
+  inverters, 649 ps).
+
+The sweep of h4 is the table above. It gives 626 ps at ss in this deck, which
+with the 40 ps allowance is about 665 ps on the layout. Neither the 520 ps goal
+of the resizing nor the 600 ps limit is reached at ss. The remaining time is
+spread over every stage: 137 ps in the preamplifier, whose gain fixes its RC,
+64 ps to MP and MN, 130 to 270 ps to GP and GN, and about 150 ps through the
+restore and the inverter. A further step needs less wiring on OUTP, OUTN, SP,
+SN, RN and RP in the layout, or more current in the steering branch than the
+24 uA unit budget allows.
 
 Mismatch
 --------
 
-We ran the same deck with the kit's MOS mismatch sections (``spice.header`` with
-``mismatch=True``) for 30 seeds at VCM 1.25 V, with the script kept in
+On the first sizing, without the layout wiring, we ran the same deck with the
+kit's MOS mismatch sections (``spice.header`` with ``mismatch=True``) for 30 seeds at VCM 1.25 V, with the script kept in
 ``build/helpers/rx2/mismatch.py`` and the results in
 ``build/helpers/rx2/mismatch_tt_vcm1.25.txt`` and ``mismatch_ss_vcm1.25.txt``.
 
@@ -283,8 +366,13 @@ is to be run on the extracted netlist.
 Not simulated
 -------------
 
-- Layout parasitics. All figures are schematic level. GP, GN, MP and MN are new
-  internal nodes whose wiring adds directly to the delay.
+- Layout parasitics beyond the grounded wiring of ``LAYOUT_WIRING_FF``. Device
+  parasitics of the layout, coupling between nets and the estimated change of the
+  wiring after resizing are not in the sweep.
+- Mismatch of this sizing. The mismatch runs above are of the first sizing. The
+  pMOS mirrors (1.5 and 3 um) and the steering pair (2 um) are smaller, so the
+  30-sample threshold on the layout (32.7 mV worst at tt and VCM 1.0 V on the
+  first sizing) must be run again.
 - rppd mismatch. The mismatch runs vary the MOS devices only, and only at tt and
   ss with VCM 1.25 V.
 - The 24 uA bias beyond the static supply current. Delay, threshold and rate are

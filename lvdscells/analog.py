@@ -281,7 +281,8 @@ def route(cell: CellLayout, devices: dict, inst: dict, ports: list):
         source = low.sources()[0]
         joint = Rect(source.x1, low.gate().y1, source.x2, high.gate().y2)
         router.wire(gate_net, "metal1", joint)
-        taps.append(Tap(gate_net, "low", source.cx, joint.y1 + 250, clamp=(joint.y1 + 250, joint.y2 - 250)))
+        # the via pad overhangs the joint, so it keeps clear of both gate bars (M1.b notch)
+        taps.append(Tap(gate_net, "low", source.cx, joint.y1 + 500, clamp=(joint.y1 + 500, joint.y2 - 500)))
 
     # TRACKS, ONE A NET AND BAND, SHARED WHERE SPANS ALLOW
     tracks: dict[tuple, Track] = {}

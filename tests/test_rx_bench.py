@@ -71,3 +71,15 @@ def test_receiver_that_never_switches_fails(tmp_path):
 
 def test_committed_bench_is_the_generated_one(root):
     assert (root / "benches" / "rx.sp").read_text() == rx_deck()
+
+
+@pytest.mark.parametrize("qn_offset, valid", [(0.01, 1), (-0.01, 0)])
+def test_idle_state_read_from_equal_inputs(tmp_path, qn_offset, valid):
+    # at equal inputs Q is low; QN is high only when its offset lies above zero
+    figures = run_bench(tmp_path, comparator(0.01, qn_offset))
+    assert figures["idle_valid"] == valid
+
+
+def test_idle_supply_reads_the_receiver_current(tmp_path):
+    model = comparator(0.01, -0.01).replace(".ends", "rload VDD VSS 20k\n.ends")
+    assert run_bench(tmp_path, model)["idle_ivdd_ua"] == pytest.approx(60, rel=0.01)  # 1.2 V into 20 kohm

@@ -9,7 +9,7 @@ from lvdscells import spice
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "lvds_rx_1.spice"
 TEMPLATE = ROOT / "tests" / "cases" / "rx_schematic_sweep.sp"
-RUNS = ROOT / "build" / "helpers" / "rx2"
+RUNS = ROOT / "build" / "helpers" / "rx3"
 
 CORNERS = ["tt", "ss", "sf", "fs", "ss_cold", "sf_cold"]
 DATASHEET_CORNERS = ["tt", "ss"]
@@ -33,6 +33,26 @@ RATIO_MARGIN_MIN_MV = 100
 SWING_SHARE = 0.05  # outputs within 5 % of a rail
 IREF = 20e-6
 IREF_HIGH = 24e-6  # top of the bias_current row
+OUTPUTS = {"XS": ("sq", "sqn"), "XR": ("rq", "rqn"), "XT": ("tq", "tqn")}  # Q and QN of each instance
+
+# Wiring capacitance of the extracted row cell, summed per net, in fF. Each value is the
+# extraction of the 63.8 um layout, moved by 0.5 fF per um of drain width the resizing added or removed.
+LAYOUT_WIRING_FF = {
+    "OUTP": 17.6,
+    "OUTN": 13.3,
+    "TAIL": 14.5,
+    "STEER": 2.5,
+    "MP": 5.25,
+    "MN": 6.45,
+    "GP": 6.97,
+    "GN": 6.58,
+    "SP": 7.7,
+    "SN": 5.8,
+    "RN": 7.09,
+    "RP": 7.19,
+    "Q": 1.7,
+    "QN": 1.7,
+}
 
 FIGURES = [
     "rx.gain", "rx.drive_mid_v", "rx.drive_high_v", "rx.drive_low_v",
@@ -157,6 +177,20 @@ def replica():
     ])
 
 
+# LAYOUT WIRING
+
+def wiring():
+    # Internal nets are reached by their flattened names (xs.gp), which ngspice 45 accepts on a
+    # top-level element. Q and QN are ports, so their wiring goes on the instance's own load node.
+    lines = []
+    for instance, (q, qn) in OUTPUTS.items():
+        ports = {"Q": q, "QN": qn}
+        for net, value in LAYOUT_WIRING_FF.items():
+            node = ports.get(net, f"{instance.lower()}.{net.lower()}")
+            lines.append(f"CW{instance[1:]}{net} {node} 0 {value:g}f")
+    return "\n".join(lines)
+
+
 # DECK
 
 def deck(corner, vcm):
@@ -176,6 +210,7 @@ def deck(corner, vcm):
         "PATTERN_P": differential(pattern, vcm, 1),
         "PATTERN_N": differential(pattern, vcm, -1),
         "REPLICA": replica(),
+        "WIRING": wiring(),
         "GAIN_HIGH": f"{vcm + 0.005:g}",
         "GAIN_LOW": f"{vcm - 0.005:g}",
         "GAIN_STEP": "0.02",

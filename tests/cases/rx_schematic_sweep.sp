@@ -29,6 +29,9 @@ XT tinp tinn tq tqn bias vdd 0 lvds_rx_1
 CTQ tq 0 10f
 CTQN tqn 0 10f
 
+* LAYOUT WIRING
+@WIRING@
+
 * RATIO REPLICA
 VDRIVE drive 0 0
 VPULL vdd pulld 0

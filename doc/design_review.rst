@@ -22,12 +22,14 @@ First review
      - Receiver preamplifier with lv pMOS diode loads sat at 0.43 to 0.58 V, which put the hv pair in
        triode at VCM 1.5 V, with a gain of 0.02 to 0.14 and a restore that switched at +119/+50 mV.
      - serious
-     - rppd loads of about 4 kohm, hv pair of 40 um, lv source followers ahead of the CVSL
-       pull-downs, three restore sizing rules, and a schematic sweep at VCM 1.0, 1.25 and 1.5 V at
-       all corners before layout (doc/rx.rst).
-     - ``tests/test_rx_schematic.py`` (sweep on the schematic, also at ss and sf at -40 C).
-       The rows rx_threshold and rx_threshold_mismatch on the extracted netlist wait for the rx
-       bench (build step 5).
+     - rppd loads of about 4 kohm, hv pair of 40 um, three restore sizing rules, and a schematic
+       sweep at VCM 1.0, 1.25 and 1.5 V at all corners before layout. The planned source followers
+       missed the threshold at fs and never switched at ss and sf at -40 C, so a steering pair with
+       a push-pull mirror drive of the pull-down gates replaced them (doc/rx.rst, third review
+       below).
+     - ``tests/test_rx_schematic.py`` (sweep on the schematic with estimated layout wiring, also
+       at ss and sf at -40 C); rows rx_threshold, rx_threshold_mismatch and rx_threshold_cold of
+       the ``rx`` bench on the extracted layout.
    * - DR-2
      - CI budget rows added to 66 min against 60, and the upset study ran twice.
      - serious
@@ -86,8 +88,8 @@ First review
      - moderate
      - Restore pMOS at least as strong as the output pMOS of sg13g2_buf_1 (1.12/0.13 um), pull-downs
        scaled to keep the ratio rule.
-     - ``tests/test_rx_schematic.py`` holds the sizes to the rule; the seu_rx row comes with the
-       upset study (build step 7).
+     - ``tests/test_rx_schematic.py`` measures the ratio margin with the restore pMOS of the
+       schematic; the seu_rx row comes with the upset study (build step 7).
 
 Second review
 -------------
@@ -115,8 +117,9 @@ project row in ``signoff/pending``.
        VDDH 3.465 V.
      - Driver, receiver and bias benches also run at ss and sf at -40 C and report the worse figure.
        The level shifter is sized at sf, -40 C, VDD 1.08 V and VDDH 3.465 V.
-     - The receiver schematic sweep runs cold; the benches are not built yet
-       (``kit:bench:cold_slow_corners``).
+     - The receiver runs cold in the project rows rx_threshold_cold and rx_delay_cold, which
+       showed the planned follower drive failing (fixed by the new drive). The bias and driver
+       benches are not built yet (``kit:bench:cold_slow_corners``).
    * - R2-3
      - A hit on the common-mode loop can push the output common mode out of the receiver's range for
        several bits without a sign change, so it never counts as an upset.
@@ -133,5 +136,5 @@ project row in ``signoff/pending``.
        while VCM 1.0 V at ss starves the tail.
      - The receiver delay and rate benches run at VCM 1.0, 1.25 and 1.5 V and report the largest
        delay and the lowest rate.
-     - The schematic sweep reports the delay at each VCM (doc/rx.rst); the rx bench is not built yet
-       (``kit:bench:rx_speed_vcm``).
+     - Handled: the project rows rx_delay_vcm and rx_rate_vcm run the ``rx`` bench at VCM 1.0,
+       1.25 and 1.5 V at tt and ss on the extracted layout.

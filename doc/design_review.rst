@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan had one review round before any design work, with findings DR-1 to DR-11, and a second
-review by reading (cases R2-1 to R2-5). The table keeps each finding with its failing case, its
+review by reading (cases R2-1 to R2-5). Replacing the receiver's source followers changed the
+architecture, so that circuit had a third review of the same kind (RV findings). The table keeps each finding with its failing case, its
 severity, the fix taken here and the test or run that covers it. Where the covering part is not
 built yet, the column names the build step that adds it, and ``signoff/pending`` holds the open row.
 
@@ -138,3 +139,68 @@ project row in ``signoff/pending``.
        delay and the lowest rate.
      - Handled: the project rows rx_delay_vcm and rx_rate_vcm run the ``rx`` bench at VCM 1.0,
        1.25 and 1.5 V at tt and ss on the extracted layout.
+
+Third review: the changed receiver
+----------------------------------
+
+Three reviewers who had no part in the change got the plan, the locked limits, the changed
+schematic and its note. Each hunted one kind of failure (ordinary operation; limits, errors and
+mode changes; budgets) with hand calculations and ngspice decks on the kit's models, and stopped at
+five faults. Their decks are kept in ``build/review`` of the working tree where they ran. Duplicates
+are merged below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-L1 (RV-O1, RV-B3)
+     - With both inputs at the same level (idle or unplugged link, power-up before the driver
+       drives) GP and GN rest mid-rail, both pull-downs fight the restore pMOS, Q and QN are both
+       high, and the cell draws 500 to 660 uA on the schematic and 851 uA on the extracted layout
+       at tt.
+     - serious
+     - None yet. A dead band with feedback onto the gate nodes held a valid state but left 400 to
+       540 uA, and restore-gated charge paths met the supply but doubled the delay (doc/rx.rst,
+       Idle state). The receiver needs another drive or a fail-safe offset inside the threshold
+       budget.
+     - Project rows rx_idle_supply and rx_idle_state of the ``rx`` bench (open in
+       ``signoff/pending``); ``tests/test_rx_schematic.py::test_idle_state`` (listed misses).
+   * - RV-O2
+     - With 24 uA units the static current passes 300 uA for valid inputs under 77 mV (326 uA at
+       50 mV, tt).
+     - minor
+     - None. rx_supply is defined at 200 mV input, as the bench drives it, and rx_supply_bias holds
+       the 24 uA case there. The small-input current belongs with the idle fix.
+     - rx_supply and rx_supply_bias rows.
+   * - RV-L2
+     - The low push-pull gate node holds a critical charge equal to sg13g2_buf_1's at 200 mV input
+       and 0.76 to 0.93 of it at 50 mV input or 16 uA units.
+     - moderate
+     - None yet; more hold current or capacitance on GP and GN costs delay, which has no margin
+       left at 16 uA.
+     - seu_rx row, which must strike GP and GN at 50 mV input as well (upset study, build step 7).
+   * - RV-L3
+     - A 2 fF coupling edge moves the off SP/SN node by 47 % and MP/MN by 15 %, against the 10 %
+       row. Q and QN do not move.
+     - moderate
+     - None yet; the capacitance that would hold these nodes costs delay.
+     - rx_coupling row (rx_hazards bench, build step 6).
+   * - RV-B1
+     - The delay with the 83 um layout was 702 to 856 ps at tt and ss (full Magic extraction), and
+       more with 16 uA units.
+     - serious
+     - Two-row placement (62.4 um), narrow Metal3, drains on the inner stripes and a resizing
+       against the layout's wiring gave 470 ps at tt and 568 ps at ss on the extracted layout.
+       With 16 uA units ss still gives 635 ps.
+     - rx_delay, rx_delay_vcm, rx_delay_cold (met) and the project row rx_delay_bias (open).
+   * - RV-B2
+     - Driver 1000 ps, receiver as extracted and converter 150 ps leave no room in the 2000 ps
+       loop-back budget for the routed pad nets.
+     - serious
+     - The receiver's extracted 568 ps (635 ps at 16 uA) leaves about 200 to 280 ps for routing.
+     - loop_delay row with the routed block (build steps 4 and 5).

@@ -345,6 +345,113 @@ restore and the inverter. A further step needs less wiring on OUTP, OUTN, SP,
 SN, RN and RP in the layout, or more current in the steering branch than the
 24 uA unit budget allows.
 
+Idle state
+----------
+
+With equal inputs (idle or unplugged link, or power-up before the driver drives)
+the steering pair is balanced, so MP and MN carry the same current. GP and GN
+then settle at the same mid level, both pull-downs fight the restore pMOS, RN and
+RP sit low and Q and QN are both at VDD. The sweep now has an idle instance
+whose input falls from +200 mV to equal levels at 6 ns and stays there. Its
+supply is averaged over the last 20 ns of the transient and Q and QN are read at
+the end (``rx.idle_ivdd_ua``, ``rx.idle_q_mv``, ``rx.idle_qn_mv``). A second
+pattern instance runs from its own 16 uA reference (``rx.tpd_bias_low_ps``).
+
+On the present circuit these points give:
+
+=====================  ==========  ==========  ==========  ==========================================
+run                    corner      idle        Q / QN      delay at 16 uA units
+=====================  ==========  ==========  ==========  ==========================================
+sweep deck, VCM 1.25   tt          851 uA      VDD / VDD   564 ps
+sweep deck, VCM 1.25   ss          606 uA      VDD / VDD   674 ps
+sweep deck, VCM 1.0    ss          600 uA      VDD / VDD   682 ps
+extracted, VCM 1.25    ss          606 uA      VDD / VDD   .
+extracted, VCM 1.0     ss          600 uA      VDD / VDD   635 ps
+extracted, VCM 1.5     ss          610 uA      VDD / VDD   619 ps
+=====================  ==========  ==========  ==========  ==========================================
+
+The sweep deck rows are from ``build/helpers/idle/explore/base`` and the
+extracted rows from ``signoff sim signoff/lvds.toml rx --corner ss --samples 0``
+on the committed layout (log in ``build/helpers/idle/base_layout.log``).
+The whole sweep (``tests/test_rx_schematic.py``, table in
+``build/helpers/rx3/sweep.txt``) gives 578 to 856 uA at idle with Q and QN both
+high at all 18 points, and 560 to 570 ps at tt and 670 to 682 ps at ss with
+16 uA units. The test fails on the idle state at every corner and on the idle
+supply at tt and ss, and these tests are listed in ``tests/misses.txt``.
+
+The idle supply splits into about 235 uA that the cell also draws when driven
+(tails, sink branch, inverters) and the current of the two gate-node branches
+and the restore contest. Any idle state that meets 300 uA must therefore leave
+less than about 65 uA in the GP and GN branches at tt. In each branch the charge
+copy and the discharge copy both conduct at balance, and a branch that holds its
+node at a rail still carries the weaker of the two, twice the diode current with
+the present copies. Only a circuit that turns one diode off at balance, or one
+that blocks one device of each branch, reaches the limit.
+
+We ran four candidates on the schematic with the layout wiring. ``probe.py``
+runs the idle transient without wiring, ``diag.py`` runs a single rising edge
+at ss, 20 uA units and VCM 1.25 V with wiring, and ``explore.py`` runs the sweep
+deck on a candidate netlist, all in ``build/helpers/idle``. The idle column is
+marked (p) for ``probe.py`` and (s) for the sweep deck at VCM 1.25 V. The
+candidate netlists are in ``build/helpers/idle/cells``.
+
+========  ==============================================================  ==================  ============  ===========================
+name      change                                                          idle, tt / ss       Q and QN      delay at ss, 20 uA
+========  ==============================================================  ==================  ============  ===========================
+base      present circuit                                                 870 / 626 uA (p)    VDD / VDD     616 ps (diag)
+a18       cross-coupled pMOS on MP and MN, 1.2 times the diode            641 / 408 uA (s)    ss only       818 ps (sweep deck)
+a225      the same at 1.5 times the diode                                 209 / 212 uA (s)    held          856 ps (sweep deck)
+r1        XM23, XM24 0.9 um, pMOS 0.15/0.13 um from VDD to GP (gate RN)   535 / 462 uA (p)    held          649 ps (diag)
+          and to GN (gate RP)
+r2        XM23, XM24 1.0 um, feedback pMOS 0.3/0.13 um                    447 / 403 uA (p)    held          676 ps (diag)
+g1        charge copies through a pMOS switch gated by the opposite       313 / 289 uA (p)    held          792 ps (diag)
+          restore node, XM23, XM24 1.0 um, weak nMOS latch on RN/RP
+g3        g1 with 1.5 um charge copies and 0.9 um discharge copies        280 / 260 uA (p)    held          1093 ps (diag)
+========  ==============================================================  ==================  ============  ===========================
+
+- The cross-coupled pMOS on MP and MN (a18, a225) switch the diode currents
+  fully, so neither gate-node branch conducts at balance. At 1.2 times the
+  diode the state is held at ss only. The likely cause is that the steering
+  device with its drain near VDD carries more current than the one on the diode. At 1.5 times it is held,
+  but the off diode node now swings to VDD, and MP and MN take 127 and 217 ps
+  longer to switch. The sweep deck gives 738 ps at tt and 856 ps at ss
+  (``explore/a225``).
+- The dead band with feedback from the restore nodes (r1, r2) holds a valid
+  state, but the high gate node still carries its full discharge copy and the
+  low one its full charge copy, so the idle supply stays above 400 uA. The
+  feedback pMOS on the falling gate node also slows the critical path by 33 to
+  60 ps.
+- Gating the charge copies with the restore state (g1, g3) meets the idle
+  supply, because only the branch that starts the next transition conducts. The
+  series switch and the dead band delay the rising gate node by about 120 ps,
+  and the dead band adds hysteresis. On the extracted layout g3 gave 240 uA and a
+  valid idle state at ss, but a threshold of 78 to 94 mV and a delay of
+  1015 ps at 20 uA and 1275 ps at 16 uA units (``build/helpers/idle/g3_layout.log``).
+
+None of the candidates meets both the idle rows and the delay rows, so the
+committed circuit is unchanged. The idle rows and the 16 uA delay row still fail.
+
+Review findings
+---------------
+
+========  ========  ==============================================================  ========================================
+finding   severity  case                                                            state
+========  ========  ==============================================================  ========================================
+RV-L1,    serious   equal inputs leave GP and GN mid-rail, Q = QN = VDD, 500 to     open. The sweep and the rx bench now
+RV-O1,              851 uA                                                          measure it, and the candidates above
+RV-B3                                                                               are recorded with their numbers.
+RV-B1     serious   delay grows at 16 uA units                                      open. The sweep has a 16 uA delay
+                                                                                    point, extracted 635 ps at ss.
+RV-L2     moderate  low push-pull node has a critical charge of 0.76 to 1.00 of     open, circuit unchanged. The
+                    sg13g2_buf_1's                                                  reviewers' figures stand.
+RV-L3     moderate  coupling glitch 47 % on the off SP/SN node, 15 % on MP/MN       open, circuit unchanged. The
+                                                                                    reviewers' figures stand.
+========  ========  ==============================================================  ========================================
+
+The RV-L2 and RV-L3 figures are those of the review at schematic level
+(``build/review/limits``, ``seu_tt.txt`` and ``coupling_tt.txt`` of the main
+tree). With the circuit unchanged we did not run them again.
+
 Mismatch
 --------
 
@@ -369,14 +476,17 @@ Not simulated
 - Layout parasitics beyond the grounded wiring of ``LAYOUT_WIRING_FF``. Device
   parasitics of the layout, coupling between nets and the estimated change of the
   wiring after resizing are not in the sweep.
-- Mismatch of this sizing. The mismatch runs above are of the first sizing. The
-  pMOS mirrors (1.5 and 3 um) and the steering pair (2 um) are smaller, so the
-  30-sample threshold on the layout (32.7 mV worst at tt and VCM 1.0 V on the
-  first sizing) must be run again.
+- Mismatch of this sizing at schematic level. The specification's 30-sample row
+  (rx_threshold_mismatch) ran on the extracted layout of this sizing in the
+  ``signoff run signoff/lvds.toml --only spec`` of the commit that added the idle
+  rows, and gave 34.4 mV worst at tt and VCM 1.0 V against 50 mV.
 - rppd mismatch. The mismatch runs vary the MOS devices only, and only at tt and
   ss with VCM 1.25 V.
-- The 24 uA bias beyond the static supply current. Delay, threshold and rate are
-  at 20 uA only.
-- Coupling, charge sharing and critical charge. GP and GN are held at their rails
-  by currents of 100 uA at most, so a strike on the low one can turn its pull-down
-  on. The seu_rx row must include both nodes.
+- Threshold and rate at 16 and 24 uA units. Delay and static supply at those
+  currents are the project rows rx_delay_bias and rx_supply_bias of the ``rx``
+  bench on the extracted layout (635 ps at ss with 16 uA units, listed in
+  ``signoff/pending``; 255 and 277 uA with 24 uA units).
+- Coupling, charge sharing and critical charge on the layout. The review of the
+  changed circuit ran them at schematic level (RV-L2 and RV-L3 above). The
+  rx_hazards bench and the upset study come in later build steps, and the
+  seu_rx row must strike both GP and GN.

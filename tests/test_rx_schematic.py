@@ -1,3 +1,4 @@
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +15,7 @@ RUNS = ROOT / "build" / "helpers" / "rx3"
 CORNERS = ["tt", "ss", "sf", "fs", "ss_cold", "sf_cold"]
 DATASHEET_CORNERS = ["tt", "ss"]
 COMMON_MODES = [1.0, 1.25, 1.5]
-WORKERS = 3
+WORKERS = max(1, min(6, (os.cpu_count() or 2) - 2))  # one ngspice a worker, two cores left over
 
 AMPLITUDE = 0.2  # differential input of the static, delay and rate points
 SPAN = 0.1  # threshold ramp, so 100 mV is the figure of a point that never switches
@@ -33,7 +34,13 @@ RATIO_MARGIN_MIN_MV = 100
 SWING_SHARE = 0.05  # outputs within 5 % of a rail
 IREF = 20e-6
 IREF_HIGH = 24e-6  # top of the bias_current row
-OUTPUTS = {"XS": ("sq", "sqn"), "XR": ("rq", "rqn"), "XT": ("tq", "tqn")}  # Q and QN of each instance
+IREF_LOW = 16e-6  # bottom of the bias_current row
+IDLE_EDGE = (5e-9, 6e-9)  # input falls from +200 mV to equal levels
+IDLE_WINDOW = 20e-9  # idle supply is averaged over the end of the transient
+OUTPUTS = {
+    "XS": ("sq", "sqn"), "XR": ("rq", "rqn"), "XT": ("tq", "tqn"),
+    "XL": ("lq", "lqn"), "XI": ("iq", "iqn"),
+}  # Q and QN of each instance
 
 # Wiring capacitance of the extracted row cell, summed per net, in fF. Each value is the
 # extraction of the 63.8 um layout, moved by 0.5 fF per um of drain width the resizing added or removed.
@@ -59,7 +66,8 @@ FIGURES = [
     "rx.ivdd_ua", "rx.ivdd_bias_high_ua", "rx.out_high_mv", "rx.out_low_mv",
     "rx_hazards.ratio_margin_mv", "rx.restore_ua", "rx.pull_on_ua", "rx.pull_off_ua",
     "rx.restore_over_on", "rx.off_over_restore",
-    "rx.vth_up_mv", "rx.vth_down_mv", "rx.vth_mv", "rx.tpd_ps", "rx.rate_mbps",
+    "rx.vth_up_mv", "rx.vth_down_mv", "rx.vth_mv", "rx.tpd_ps", "rx.tpd_bias_low_ps", "rx.rate_mbps",
+    "rx.idle_ivdd_ua", "rx.idle_q_mv", "rx.idle_qn_mv",
 ]
 
 
@@ -105,7 +113,13 @@ def differential(points, vcm, sign):
     return pwl([(time, vcm + sign * value / 2) for time, value in points])
 
 
-def delay_lines(segments):
+def idle_points(vcm, sign):
+    fall, settle = IDLE_EDGE
+    high = vcm + sign * AMPLITUDE / 2
+    return pwl([(0, high), (fall, high), (settle, vcm), (STOP, vcm)])
+
+
+def delay_lines(segments, figure="rx.tpd_ps"):
     rate, start, stop, bit = segments[0]
     rise = start + PATTERN.index("1") * bit + EDGE / 2
     fall = rise + bit
@@ -120,7 +134,7 @@ def delay_lines(segments):
     lines.append("let tpd = 1e12 * vecmax(dqrise)")
     for name in ("dqnfall", "dqfall", "dqnrise"):
         lines.append(f"let tpd = (tpd + 1e12 * {name} + abs(tpd - 1e12 * {name})) / 2")
-    lines.append('echo "rx.tpd_ps = $&tpd"')
+    lines.append(f'echo "{figure} = $&tpd"')
     return "\n".join(lines)
 
 
@@ -204,11 +218,15 @@ def deck(corner, vcm):
         "VDD": f"{corner.vdd:g}",
         "IREF": f"{IREF:g}",
         "IREF_HIGH": f"{IREF_HIGH:g}",
+        "IREF_LOW": f"{IREF_LOW:g}",
         "SPAN": f"{SPAN:g}",
         "RAMP_P": differential(ramp, vcm, 1),
         "RAMP_N": differential(ramp, vcm, -1),
         "PATTERN_P": differential(pattern, vcm, 1),
         "PATTERN_N": differential(pattern, vcm, -1),
+        "IDLE_P": idle_points(vcm, 1),
+        "IDLE_N": idle_points(vcm, -1),
+        "IDLE_START": f"{STOP - IDLE_WINDOW:g}",
         "REPLICA": replica(),
         "WIRING": wiring(),
         "GAIN_HIGH": f"{vcm + 0.005:g}",
@@ -220,6 +238,7 @@ def deck(corner, vcm):
         "STOP": f"{STOP:g}",
         "MAXSTEP": "20p",
         "DELAY": delay_lines(segments),
+        "DELAY_LOW": delay_lines(segments, "rx.tpd_bias_low_ps"),
         "RATE": rate_lines(segments),
         **{key: f"{value:.6g}" for key, value in windows.items()},
     }
@@ -246,14 +265,16 @@ def sweep():
 
 
 def table(results):
-    lines = ["corner   VCM   gain  vth+  vth-  tpd  rate  margin  ivdd  ivdd24  high   low"]
+    lines = ["corner   VCM   gain  vth+  vth-  tpd  tpd16  rate  margin  ivdd  ivdd24  high   low  idle  idleq  idleqn"]
     for (corner, vcm), figures in results.items():
         lines.append(
             f"{corner:8s} {vcm:4.2f} {figures['rx.gain']:5.2f} {figures['rx.vth_up_mv']:5.1f} "
-            f"{figures['rx.vth_down_mv']:5.1f} {figures['rx.tpd_ps']:4.0f} {figures['rx.rate_mbps']:5.0f} "
+            f"{figures['rx.vth_down_mv']:5.1f} {figures['rx.tpd_ps']:4.0f} {figures['rx.tpd_bias_low_ps']:6.0f} "
+            f"{figures['rx.rate_mbps']:5.0f} "
             f"{figures['rx_hazards.ratio_margin_mv']:6.0f} {figures['rx.ivdd_ua']:5.0f} "
             f"{figures['rx.ivdd_bias_high_ua']:7.0f} "
-            f"{figures['rx.out_high_mv']:5.0f} {figures['rx.out_low_mv']:5.0f}"
+            f"{figures['rx.out_high_mv']:5.0f} {figures['rx.out_low_mv']:5.0f} "
+            f"{figures['rx.idle_ivdd_ua']:5.0f} {figures['rx.idle_q_mv']:6.0f} {figures['rx.idle_qn_mv']:7.0f}"
         )
     return "\n".join(lines)
 
@@ -300,6 +321,24 @@ def test_full_swing(results, corner):
 def test_ratio_margin(results, corner):
     margins = {vcm: results[corner, vcm]["rx_hazards.ratio_margin_mv"] for vcm in COMMON_MODES}
     assert min(margins.values()) >= RATIO_MARGIN_MIN_MV, margins
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_idle_state(results, corner):
+    supply = spice.ALL_CORNERS[corner].vdd * 1000
+    for vcm in COMMON_MODES:
+        figures = results[corner, vcm]
+        assert figures["rx.idle_q_mv"] >= (1 - SWING_SHARE) * supply, (vcm, figures["rx.idle_q_mv"])
+        assert figures["rx.idle_qn_mv"] <= SWING_SHARE * supply, (vcm, figures["rx.idle_qn_mv"])
+        if corner in DATASHEET_CORNERS:
+            assert figures["rx.idle_ivdd_ua"] <= IVDD_MAX_UA, (vcm, figures["rx.idle_ivdd_ua"])
+
+
+@pytest.mark.parametrize("corner", DATASHEET_CORNERS)
+def test_low_bias_delay(results, corner):
+    for vcm in COMMON_MODES:
+        figures = results[corner, vcm]
+        assert figures["rx.tpd_bias_low_ps"] <= TPD_MAX_PS, (vcm, figures["rx.tpd_bias_low_ps"])
 
 
 @pytest.mark.parametrize("corner", DATASHEET_CORNERS)

@@ -29,6 +29,21 @@ XT tinp tinn tq tqn bias vdd 0 lvds_rx_1
 CTQ tq 0 10f
 CTQN tqn 0 10f
 
+* RATE PATTERN AT THE LOW END OF THE BIAS RANGE
+IREFL vdd biasl @IREF_LOW@
+XBIASL biasl biasl 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+XL tinp tinn lq lqn biasl vdd 0 lvds_rx_1
+CLQ lq 0 10f
+CLQN lqn 0 10f
+
+* IDLE: THE INPUT FALLS FROM +200 MV TO EQUAL LEVELS
+VDDI vddi 0 {vdd}
+VIP iinp 0 pwl(@IDLE_P@)
+VIN iinn 0 pwl(@IDLE_N@)
+XI iinp iinn iq iqn bias vddi 0 lvds_rx_1
+CIQ iq 0 10f
+CIQN iqn 0 10f
+
 * LAYOUT WIRING
 @WIRING@
 
@@ -124,9 +139,9 @@ echo "rx.pull_off_ua = $&ioff"
 echo "rx.off_over_restore = $&leak"
 
 * transient
-save v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn)
+save v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn) v(lq) v(lqn) v(iq) v(iqn) i(VDDI)
 tran @STEP@ @STOP@ 0 @MAXSTEP@
-linearize v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn)
+linearize v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn) v(lq) v(lqn) v(iq) v(iqn) i(VDDI)
 let half = @VDD@ / 2
 let span = @SPAN@
 let n = length(time) - 1
@@ -150,7 +165,23 @@ let qstate = v(tq) gt half
 let qnstate = v(tqn) gt half
 @DELAY@
 
+* delay with 16 uA units
+let qstate = v(lq) gt half
+let qnstate = v(lqn) gt half
+@DELAY_LOW@
+
+* idle supply and outputs
+let settled = time ge @IDLE_START@
+let idle = -1e6 * mean(settled * i(VDDI)) / mean(settled)
+let idleq = 1000 * v(iq)[$&n]
+let idleqn = 1000 * v(iqn)[$&n]
+echo "rx.idle_ivdd_ua = $&idle"
+echo "rx.idle_q_mv = $&idleq"
+echo "rx.idle_qn_mv = $&idleqn"
+
 * rate pattern
+let qstate = v(tq) gt half
+let qnstate = v(tqn) gt half
 let qedge = abs(qstate[1,$&n] - qstate[0,$&m])
 let qnedge = abs(qnstate[1,$&n] - qnstate[0,$&m])
 let later = time[1,$&n]

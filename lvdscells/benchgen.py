@@ -20,7 +20,7 @@ def _pwl(points, sign):
     return "pwl(" + " ".join(parts) + ")"
 
 
-def pattern_points(amplitude: float):
+def pattern_points(amplitude: float, edge_time: float = EDGE):
     """Differential input levels of the rate pattern at every rate, one segment after the other."""
     points = [(0.0, -amplitude)]
     segments = []
@@ -32,7 +32,7 @@ def pattern_points(amplitude: float):
             new = amplitude if symbol == "1" else -amplitude
             if new != level:
                 edge = start + index * bit
-                points += [(edge, level), (edge + EDGE, new)]
+                points += [(edge, level), (edge + edge_time, new)]
                 level = new
         stop = start + len(PATTERN) * bit + GAP
         segments.append((rate, start, stop, bit))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lvdscells import spice
+from lvdscells import benchgen, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "lvds_rx_1.spice"
@@ -21,9 +21,9 @@ AMPLITUDE = 0.2  # differential input of the static, delay and rate points
 SPAN = 0.1  # threshold ramp, so 100 mV is the figure of a point that never switches
 RAMP = 100e-9
 EDGE = 100e-12
-PATTERN = "0000100001111011110"
-RATES = [400, 800, 1200, 1600, 2000]
-GAP = 5e-9
+PATTERN = benchgen.PATTERN
+RATES = benchgen.RATES_MBPS
+GAP = benchgen.GAP
 STOP = 215e-9
 
 VTH_MAX_MV = 50
@@ -90,23 +90,8 @@ def ramp_points():
 
 
 def pattern_points():
-    points = [(0, -AMPLITUDE)]
-    segments = []
-    start = 5e-9
-    for rate in RATES:
-        bit = 1e-6 / rate
-        level = -AMPLITUDE
-        for index, symbol in enumerate(PATTERN):
-            new = AMPLITUDE if symbol == "1" else -AMPLITUDE
-            if new != level:
-                edge = start + index * bit
-                points += [(edge, level), (edge + EDGE, new)]
-                level = new
-        stop = start + len(PATTERN) * bit + GAP
-        segments.append((rate, start, stop, bit))
-        start = stop
-    points.append((STOP, -AMPLITUDE))
-    return points, segments
+    points, segments = benchgen.pattern_points(AMPLITUDE, EDGE)
+    return points + [(STOP, -AMPLITUDE)], segments
 
 
 def differential(points, vcm, sign):

@@ -64,7 +64,13 @@ ALL_CORNERS = {**CORNERS, **COLD_CORNERS}
 # DECK HEADER
 
 def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SpiceError(f"PDK_ROOT holds no ihp-sg13g2: {root}")
+    return kit
 
 
 def model_dir():

@@ -129,3 +129,15 @@ def test_nonzero_exit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.subprocess, "run", lambda *args, **options: Result())
     with pytest.raises(spice.SpiceError, match="exited with 1"):
         spice.run(probe(), tmp_path)
+
+
+def test_missing_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.kit_root()
+
+
+def test_kit_root_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="no ihp-sg13g2"):
+        spice.kit_root()

@@ -428,6 +428,72 @@ g3        g1 with 1.5 um charge copies and 0.9 um discharge copies        280 / 
   valid idle state at ss, but a threshold of 78 to 94 mV and a delay of
   1015 ps at 20 uA and 1275 ps at 16 uA units (``build/helpers/idle/g3_layout.log``).
 
+We then tried to make the gate-node branches class AB, so that the charge and
+discharge copies carry little current at balance and most of today's current when
+the steering pair is switched, with a weak keeper holding GP and GN at the rail of
+the last state. The candidates use ``probe.py``, ``diag.py`` and ``explore.py`` of
+``build/helpers/idle2`` (the same scripts as above), and ``gen.py`` there writes
+each netlist into ``build/helpers/idle2/cells``.
+
+- The keeper is a weak inverter from RN onto GP (XM29 pMOS, XM30 nMOS) and from
+  RP onto GN (XM31, XM32), so each gate node is held at the rail that matches the
+  restore state.
+- The subtraction is a pMOS source from VDD into MP (XM25) and into MN (XM26),
+  L 0.5 um, mirrored from a pMOS diode (XM27) that one BIAS unit (XM28) feeds.
+  The diode then carries the steering current less the source current, so every
+  copy taken from MP or MN starts only above that current. The source is given as
+  a multiple of the unit (1.0 to 1.8, the balance current of one side being 2.0).
+- With the subtraction the pMOS diodes, the charge copies and the sink copies are
+  rescaled so that the switched side still gives about 160 uA into GP or GN.
+
+========  ==============================================================  ==================  ============  ===========================
+name      change                                                          idle, tt / ss (p)   Q and QN      delay at ss, 20 uA (diag)
+========  ==============================================================  ==================  ============  ===========================
+k0        keepers 0.15/0.13 um, drive unchanged                           401 / 363 uA        held          716 ps
+k1        keepers 0.15/1.0 um, drive unchanged                            891 / 632 uA        VDD / VDD     656 ps
+c3        source 1.0 units, diodes 1.2 um, sink copies 1.0 um, k0         350 / 323 uA        held          831 ps
+          keepers
+c2        source 1.4 units, diodes 1.0 um, sink copies 1.0 um, k0         313 / 291 uA        held          886 ps
+          keepers
+c1        source 1.8 units, diodes 0.8 um, sink copies 0.8 um, XM23       254 / 240 uA        held          960 ps
+          and XM24 0.94 um, k0 keepers
+c4        c1 with the keepers of k1                                       251 / 237 uA        held          938 ps
+c1n       c1 without keepers                                              310 / 250 uA        held          919 ps
+========  ==============================================================  ==================  ============  ===========================
+
+The sweep deck at VCM 1.25 V (``build/helpers/idle2/explore/NAME``) gives for the
+three candidates that hold the state with the fewest devices:
+
+=========  ======  ===========  ========  ===============  ======  ===========  =============  ============
+candidate  corner  vth (mV)     tpd (ps)  tpd, 16 uA (ps)  rate    idle (uA)    IVDD (uA)      IVDD, 24 uA
+=========  ======  ===========  ========  ===============  ======  ===========  =============  ============
+k0         ss      26.3         718       828              2000    343          236            255
+c4         tt      13.1         816       932              2000    231          231            273
+c4         ss      12.8         942       1058             1600    217          215            248
+c1n        tt      5.8          802       916              2000    290          231            273
+c1n        ss      7.8          924       1036             1600    230          215            248
+=========  ======  ===========  ========  ===============  ======  ===========  =============  ============
+
+The same deck gives 512 and 620 ps for the committed circuit at tt and ss (table
+of the sweep above).
+
+- The subtraction meets the idle supply with a source of 1.8 units and the
+  keepers (c1, c4), and it lowers the driven supply, because the sink copies start above the source
+  current. The threshold stays small (6 to 13 mV), since the charge and
+  discharge copies keep their differential gain until one side is cut off.
+- The delay grows by 200 to 350 ps at ss. The off diode node is now pulled to
+  VDD by its source (1.05 V against 0.57 V at ss), so the steering device must
+  first discharge MP or MN by 0.75 V, and its copies only start once the
+  steering current passes the source current. In ``diag`` MP crosses 124 ps
+  later and GP 230 ps later than in the committed circuit.
+- The keepers alone remove the restore contest but not the branch current, which
+  stays at the weaker of the two copies (k0). At 0.15/0.13 um they add 100 ps of
+  delay and 26 mV of threshold at ss, and at L 1 um they no longer hold the state
+  (k1).
+- Without keepers (c1n) GP and GN rest at 0.43 to 0.54 V at balance, and the
+  state holds only because the restore pMOS outweighs a pull-down at that gate
+  level. We did not run it at the other corners.
+
 None of the candidates meets both the idle rows and the delay rows, so the
 committed circuit is unchanged. The idle rows and the 16 uA delay row still fail.
 

@@ -165,9 +165,9 @@ are merged below.
        at tt.
      - serious
      - None yet. A dead band with feedback onto the gate nodes held a valid state but left 400 to
-       540 uA, and restore-gated charge paths met the supply but doubled the delay (doc/rx.rst,
-       Idle state). The receiver needs another drive or a fail-safe offset inside the threshold
-       budget.
+       540 uA. Restore-gated charge paths, and a class-AB drive with keepers, met the idle current
+       but added 200 ps or more at ss (doc/rx.rst, Idle state). The receiver needs another drive
+       or a fail-safe offset inside the threshold budget.
      - Project rows rx_idle_supply and rx_idle_state of the ``rx`` bench (open in
        ``signoff/pending``); ``tests/test_rx_schematic.py::test_idle_state`` (listed misses).
    * - RV-O2

@@ -338,3 +338,50 @@ def test_datasheet(results, corner):
 
 if __name__ == "__main__":
     print(table(sweep()))
+
+
+# SECOND OPINIONS ON THE SWEEP'S OWN FIGURES
+
+KIT_NMOS_UA_PER_UM = 401  # kit notes, lv nMOS W 1 L 0.13 at Vgs = Vds = 1.2 V, tt
+KIT_PMOS_UA_PER_UM = 211  # kit notes, lv pMOS W 1 L 0.13 at Vsg = Vsd = 1.2 V, tt
+
+
+def width_um(drain, gate, model):
+    for words in instances(CELL.read_text()):
+        if words[5] == model and words[1] == drain and words[2] == gate:
+            params = dict(word.split("=") for word in words[6:] if "=" in word)
+            return float(params["w"].rstrip("u")) * int(params.get("m", 1))
+    raise LookupError(f"no {model} from {drain} with gate {gate}")
+
+
+def test_restore_and_pull_down_currents_match_the_kit_figures(results):
+    figures = results["tt", 1.25]
+    restore = width_um("RN", "RP", "sg13_lv_pmos") * KIT_PMOS_UA_PER_UM
+    pull = width_um("RN", "GP", "sg13_lv_nmos") * KIT_NMOS_UA_PER_UM
+    assert figures["rx.restore_ua"] == pytest.approx(restore, rel=0.10)
+    # the drive level sits a few tens of mV under VDD
+    assert figures["rx.pull_on_ua"] == pytest.approx(pull, rel=0.15)
+    assert figures["rx.restore_over_on"] == pytest.approx(restore / pull, rel=0.20)
+
+
+def test_gain_matches_a_small_signal_run(results, tmp_path):
+    corner = spice.CORNERS["tt"]
+    deck = "\n".join([
+        "lvds_rx_1 preamplifier gain by ac analysis",
+        spice.header(corner),
+        f".include {CELL}",
+        f"VDD vdd 0 {corner.vdd:g}",
+        f"IREF vdd bias {IREF:g}",
+        "XBIAS bias bias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1",
+        "VP inp 0 dc 1.25 ac 0.5",
+        "VN inn 0 dc 1.25 ac 0.5 180",
+        "XS inp inn q qn bias vdd 0 lvds_rx_1",
+        ".control",
+        "ac lin 1 1k 1k",
+        "let gain = mag(v(xs.outp) - v(xs.outn))",
+        'echo "rx.ac_gain = $&gain"',
+        ".endc",
+        ".end",
+    ])
+    ac_gain = spice.run(deck, tmp_path / "gain", expected=["rx.ac_gain"])["rx.ac_gain"]
+    assert results["tt", 1.25]["rx.gain"] == pytest.approx(ac_gain, rel=0.03)

@@ -56,8 +56,8 @@ First review
      - A 4 um termination half has 11 contacts a head, 3.3 mA against the 4.3 mA loop current; PAD
        nets could route at 0.2 um with single vias.
      - moderate
-     - Halves 5.5 um wide. The built termination has 16 contacts on each head (15 needed). PAD nets
-       get a non-default rule of 2.2 um and via arrays of 11 cuts.
+     - Halves 5.5 um wide. The built termination has 16 contacts on each head (15 needed). The
+       block is to route PAD nets with a non-default rule of 2.2 um and via arrays of 11 cuts.
      - ``tests/test_contacts.py`` (15 passes, 14 fails, either head order, missing and garbled
        GDS fail, and the built cell). The PAD net width and cut count test comes with the block
        (build step 4).

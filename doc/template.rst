@@ -48,6 +48,10 @@ an NWell tie) holds inside every cell and no tap cell is needed for correctness.
   holds for a cell that ends a row. Its contacts are at y = 14.56 to 14.72 um, joined to the VDD rail.
 - Tie diffusion reaches 0.14 um past the contact row. Magic's own DRC accepts less, but the kit's
   KLayout deck then reports Cnt.c and Cnt.g2.
+- The kit's Magic output style writes nBuLay (32/0) under every NWell that holds an ntap, so the
+  band carries nBuLay too. Because the band reaches both side edges, abutted bands merge. A LEF
+  that is wider than its layout opens a gap that the kit's deck reports as NBL.b (1.5 um), which
+  is one more reason the ``rebuilt`` check holds LEF and layout together.
 
 Keep-outs
 ---------

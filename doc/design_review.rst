@@ -194,13 +194,13 @@ are merged below.
      - The delay with the 83 um layout was 702 to 856 ps at tt and ss (full Magic extraction), and
        more with 16 uA units.
      - serious
-     - Two-row placement (62.4 um), narrow Metal3, drains on the inner stripes and a resizing
-       against the layout's wiring gave 470 ps at tt and 568 ps at ss on the extracted layout.
-       With 16 uA units ss still gives 635 ps.
-     - rx_delay, rx_delay_vcm, rx_delay_cold (met) and the project row rx_delay_bias (open).
+     - Two-row placement (62.4 um), narrow Metal3 tracks 0.9 um apart, drains on the inner stripes
+       and a resizing against the layout's wiring gave 414 ps at tt and 506 ps at ss on the
+       extracted layout, and 559 ps at ss with 16 uA units.
+     - rx_delay, rx_delay_vcm, rx_delay_cold and the project row rx_delay_bias (all met).
    * - RV-B2
      - Driver 1000 ps, receiver as extracted and converter 150 ps leave no room in the 2000 ps
        loop-back budget for the routed pad nets.
      - serious
-     - The receiver's extracted 568 ps (635 ps at 16 uA) leaves about 200 to 280 ps for routing.
+     - The receiver's extracted 506 ps (559 ps at 16 uA) leaves about 290 to 340 ps for routing.
      - loop_delay row with the routed block (build steps 4 and 5).

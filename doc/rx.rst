@@ -345,6 +345,28 @@ restore and the inverter. A further step needs less wiring on OUTP, OUTN, SP,
 SN, RN and RP in the layout, or more current in the steering branch than the
 24 uA unit budget allows.
 
+Track spacing
+-------------
+
+After the resizing, the extraction still showed strong coupling between nets
+that switch in opposite directions on neighbouring Metal3 tracks (GP and GN,
+MP and MN, OUTP and OUTN). Moving the 0.21 um tracks from 0.51 to 0.9 um apart
+(``TRACK_PITCH`` in ``lvdscells/analog.py``) gave, with ``signoff sim
+signoff/lvds.toml rx --corner ss --samples 0`` on the extracted layout:
+
+===================  =============  =============  =============
+track pitch          delay, ss      16 uA, ss      cold ss
+===================  =============  =============  =============
+0.51 um              568 ps         635 ps         552 ps
+0.72 um              519 ps         575 ps         505 ps
+0.90 um              506 ps         559 ps         492 ps
+===================  =============  =============  =============
+
+The whole ``signoff run --only spec`` on the 0.9 um layout gave 414 ps at tt,
+506 ps at ss, threshold 9.4 to 17.2 mV and 34.0 mV worst over the mismatch
+samples. ``LAYOUT_WIRING_FF`` in the sweep now holds this layout's extracted
+wiring per net.
+
 Idle state
 ----------
 
@@ -372,7 +394,9 @@ extracted, VCM 1.5     ss          610 uA      VDD / VDD   619 ps
 
 The sweep deck rows are from ``build/helpers/idle/explore/base`` and the
 extracted rows from ``signoff sim signoff/lvds.toml rx --corner ss --samples 0``
-on the committed layout (log in ``build/helpers/idle/base_layout.log``).
+on the layout of that time (log in ``build/helpers/idle/base_layout.log``). The
+delays predate the wider track spacing below, which brought the 16 uA delay on
+the extracted layout to 559 ps at ss. The idle figures did not change.
 The whole sweep (``tests/test_rx_schematic.py``, table in
 ``build/helpers/rx3/sweep.txt``) gives 578 to 856 uA at idle with Q and QN both
 high at all 18 points, and 560 to 570 ps at tt and 670 to 682 ps at ss with
@@ -506,8 +530,8 @@ finding   severity  case                                                        
 RV-L1,    serious   equal inputs leave GP and GN mid-rail, Q = QN = VDD, 500 to     open. The sweep and the rx bench now
 RV-O1,              851 uA                                                          measure it, and the candidates above
 RV-B3                                                                               are recorded with their numbers.
-RV-B1     serious   delay grows at 16 uA units                                      open. The sweep has a 16 uA delay
-                                                                                    point, extracted 635 ps at ss.
+RV-B1     serious   delay grows at 16 uA units                                      fixed by the track spacing below:
+                                                                                    extracted 559 ps at ss with 16 uA.
 RV-L2     moderate  low push-pull node has a critical charge of 0.76 to 1.00 of     open, circuit unchanged. The
                     sg13g2_buf_1's                                                  reviewers' figures stand.
 RV-L3     moderate  coupling glitch 47 % on the off SP/SN node, 15 % on MP/MN       open, circuit unchanged. The
@@ -545,13 +569,14 @@ Not simulated
 - Mismatch of this sizing at schematic level. The specification's 30-sample row
   (rx_threshold_mismatch) ran on the extracted layout of this sizing in the
   ``signoff run signoff/lvds.toml --only spec`` of the commit that added the idle
-  rows, and gave 34.4 mV worst at tt and VCM 1.0 V against 50 mV.
+  rows, and gave 34.4 mV worst at tt and VCM 1.0 V against 50 mV (34.0 mV on the
+  layout with the wider track spacing).
 - rppd mismatch. The mismatch runs vary the MOS devices only, and only at tt and
   ss with VCM 1.25 V.
-- Threshold and rate at 16 and 24 uA units. Delay and static supply at those
-  currents are the project rows rx_delay_bias and rx_supply_bias of the ``rx``
-  bench on the extracted layout (635 ps at ss with 16 uA units, listed in
-  ``signoff/pending``; 255 and 277 uA with 24 uA units).
+- Threshold and rate at 16 and 24 uA units are printed but judged by no row.
+  Delay and static supply at those currents are the project rows rx_delay_bias
+  and rx_supply_bias of the ``rx`` bench on the extracted layout (559 ps at ss
+  with 16 uA units; 255 and 277 uA with 24 uA units).
 - Coupling, charge sharing and critical charge on the layout. The review of the
   changed circuit ran them at schematic level (RV-L2 and RV-L3 above). The
   rx_hazards bench and the upset study come in later build steps, and the

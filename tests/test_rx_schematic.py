@@ -42,23 +42,23 @@ OUTPUTS = {
     "XL": ("lq", "lqn"), "XI": ("iq", "iqn"),
 }  # Q and QN of each instance
 
-# Wiring capacitance of the extracted row cell, summed per net, in fF. Each value is the
-# extraction of the 63.8 um layout, moved by 0.5 fF per um of drain width the resizing added or removed.
+# Wiring capacitance of the extracted row cell, summed per net in fF, coupling counted as if
+# grounded. Values are from signoff's extraction of the 62.4 um layout with Metal3 tracks at 0.9 um.
 LAYOUT_WIRING_FF = {
-    "OUTP": 17.6,
-    "OUTN": 13.3,
-    "TAIL": 14.5,
-    "STEER": 2.5,
-    "MP": 5.25,
-    "MN": 6.45,
-    "GP": 6.97,
-    "GN": 6.58,
-    "SP": 7.7,
-    "SN": 5.8,
-    "RN": 7.09,
-    "RP": 7.19,
-    "Q": 1.7,
-    "QN": 1.7,
+    "OUTP": 7.9,
+    "OUTN": 7.5,
+    "TAIL": 11.3,
+    "STEER": 3.4,
+    "MP": 4.3,
+    "MN": 4.2,
+    "GP": 4.1,
+    "GN": 4.2,
+    "SP": 4.2,
+    "SN": 3.9,
+    "RN": 4.7,
+    "RP": 5.4,
+    "Q": 1.6,
+    "QN": 1.6,
 }
 
 FIGURES = [

@@ -216,9 +216,9 @@ Sweep results
 
 ``tests/test_rx_schematic.py`` runs ``tests/cases/rx_schematic_sweep.sp`` on
 ``cells/lvds_rx_1.spice`` at VCM 1.0, 1.25 and 1.5 V over the four locked corners
-and ss and sf at -40 C, three ngspice processes at a time, each point in its own
-folder under ``build/helpers/rx3``. Every instance carries the layout wiring of
-``LAYOUT_WIRING_FF`` (next section) as grounded capacitors. BIAS comes from 20 uA into one diode-connected
+and ss and sf at -40 C, up to six ngspice processes at a time, each point in its own
+folder under ``build/helpers/rx3``. Every instance carries the extracted wiring of
+the 0.9 um track layout (``LAYOUT_WIRING_FF``, see Track spacing) as grounded capacitors. BIAS comes from 20 uA into one diode-connected
 unit device. The threshold is taken from a ramp of the differential input from
 -100 to +100 mV and back in 100 ns each way, and each direction starts from the
 opposite state, so the figure includes the hysteresis. Delay, swing, supply current
@@ -226,45 +226,49 @@ and rate use +/-200 mV differential input, 100 ps input edges and 10 fF on Q and
 QN. The delay is the largest of the four input zero crossing to Q or QN VDD/2
 crossings at 400 Mb/s. The gain is (OUTP - OUTN) / (INP - INN) at balance. The
 supply current is also taken with the reference at 24 uA (IVDD at 24 uA), the top
-of the bias_current row. The table is the one the test printed and kept in
-``build/helpers/rx3/sweep.txt``.
+of the bias_current row, and the delay with a 16 uA reference (tpd 16 uA). The
+idle supply follows a +200 mV input that falls to equal levels (Idle state). The
+table is the one the test printed in its last run, kept in
+``build/helpers/rx3/sweep.txt``. In that run Q and QN were both at VDD at every
+idle point.
 
-=========  =====  =====  ===========  ===========  ========  =========  ========  ========  ==============
-corner     VCM    gain   vth up (mV)  vth down     tpd (ps)  rate       margin    IVDD      IVDD at 24 uA
-=========  =====  =====  ===========  ===========  ========  =========  ========  ========  ==============
-tt         1.00   2.60   9.1          9.1          516       2000       490 mV    247 uA    277 uA
-tt         1.25   2.74   8.4          8.5          512       2000       490 mV    246 uA    277 uA
-tt         1.50   2.80   8.1          8.1          512       2000       490 mV    247 uA    281 uA
-ss         1.00   2.25   15.5         15.5         626       2000       441 mV    237 uA    255 uA
-ss         1.25   2.36   13.9         13.9         620       2000       441 mV    236 uA    255 uA
-ss         1.50   2.27   13.7         13.7         614       2000       441 mV    246 uA    276 uA
-sf         1.00   2.11   12.0         12.0         562       2000       445 mV    243 uA    270 uA
-sf         1.25   2.21   11.3         11.3         558       2000       446 mV    243 uA    272 uA
-sf         1.50   2.10   11.5         11.5         552       2000       445 mV    255 uA    295 uA
-fs         1.00   2.99   14.5         14.5         550       2000       440 mV    233 uA    259 uA
-fs         1.25   3.14   12.7         12.7         544       2000       441 mV    231 uA    259 uA
-fs         1.50   3.12   11.9         11.9         534       2000       441 mV    237 uA    275 uA
-ss -40 C   1.00   3.03   8.2          8.3          600       2000       474 mV    199 uA    223 uA
-ss -40 C   1.25   3.22   7.4          7.5          594       2000       475 mV    201 uA    228 uA
-ss -40 C   1.50   3.29   7.0          7.1          588       2000       475 mV    205 uA    235 uA
-sf -40 C   1.00   2.85   7.1          7.1          536       2000       484 mV    205 uA    233 uA
-sf -40 C   1.25   3.02   6.7          6.7          534       2000       485 mV    208 uA    239 uA
-sf -40 C   1.50   3.08   6.5          6.5          530       2000       485 mV    213 uA    246 uA
-=========  =====  =====  ===========  ===========  ========  =========  ========  ========  ==============
+========= ===== ===== ======== ======== ========= ===== ======= ======= ========== =========
+corner    VCM   gain  vth (mV) tpd (ps) tpd 16 uA rate  margin  IVDD    IVDD 24 uA idle IVDD
+========= ===== ===== ======== ======== ========= ===== ======= ======= ========== =========
+tt        1.00  2.60  9.0      444      490       2000  490 mV  247 uA  277 uA     844 uA
+tt        1.25  2.74  8.3      440      484       2000  490 mV  246 uA  277 uA     851 uA
+tt        1.50  2.80  7.9      438      482       2000  490 mV  247 uA  281 uA     856 uA
+ss        1.00  2.25  15.3     542      592       2000  441 mV  237 uA  255 uA     600 uA
+ss        1.25  2.36  13.7     538      586       2000  441 mV  236 uA  255 uA     606 uA
+ss        1.50  2.27  13.5     536      584       2000  441 mV  246 uA  276 uA     610 uA
+sf        1.00  2.11  11.8     486      532       2000  445 mV  243 uA  270 uA     733 uA
+sf        1.25  2.21  11.1     484      528       2000  446 mV  243 uA  272 uA     739 uA
+sf        1.50  2.10  11.3     482      526       2000  445 mV  255 uA  295 uA     743 uA
+fs        1.00  2.99  14.3     472      526       2000  440 mV  233 uA  259 uA     662 uA
+fs        1.25  3.14  12.5     468      516       2000  441 mV  231 uA  259 uA     670 uA
+fs        1.50  3.12  11.7     462      512       2000  441 mV  237 uA  275 uA     677 uA
+ss -40 C  1.00  3.03  8.1      522      576       2000  474 mV  199 uA  223 uA     578 uA
+ss -40 C  1.25  3.22  7.3      518      568       2000  475 mV  201 uA  228 uA     585 uA
+ss -40 C  1.50  3.29  6.9      514      564       2000  475 mV  205 uA  235 uA     591 uA
+sf -40 C  1.00  2.85  7.0      466      514       2000  484 mV  205 uA  233 uA     712 uA
+sf -40 C  1.25  3.02  6.5      464      508       2000  485 mV  208 uA  239 uA     719 uA
+sf -40 C  1.50  3.08  6.3      462      506       2000  485 mV  213 uA  246 uA     725 uA
+========= ===== ===== ======== ======== ========= ===== ======= ======= ========== =========
 
 At every point Q and QN reach the rails at +/-200 mV (0 mV and VDD).
 
 Against the limits
 ------------------
 
-- Threshold (at most 50 mV): met, 15.5 mV worst.
-- Delay (at most 600 ps at tt and ss): missed at ss, 614 to 626 ps. tt gives
-  512 to 516 ps and the cold corners 530 to 600 ps. This is the one failing row
-  of the test.
+- Threshold (at most 50 mV): met, 15.3 mV worst.
+- Delay (at most 600 ps at tt and ss): met, 542 ps worst at ss and 592 ps with
+  a 16 uA reference.
 - Supply current (at most 300 uA): met, 247 uA worst at tt and ss, 281 uA worst
   at tt and ss with 24 uA units and 295 uA at sf.
 - Rate (at least 800 Mb/s): met, 2000 Mb/s at every point.
 - Ratio margin (at least 100 mV): met, 440 mV worst.
+- Idle state: missed at every point, Q and QN both high and 578 to 856 uA
+  (Idle state, listed in ``tests/misses.txt``).
 
 Layout loading and resizing
 ---------------------------

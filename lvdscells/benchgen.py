@@ -54,10 +54,11 @@ def edges() -> int:
     return sum(1 for a, b in zip(PATTERN, PATTERN[1:]) if a != b)
 
 
-def rate_lines(segments) -> list:
+def rate_lines(segments, q="v(q)", qn="v(qn)", half="v(half)") -> list:
+    """ngspice lines that leave in rate_mbps the highest rate whose segment shows every edge on both outputs."""
     lines = [
-        "let qstate = v(q) gt v(half)",
-        "let qnstate = v(qn) gt v(half)",
+        f"let qstate = {q} gt {half}",
+        f"let qnstate = {qn} gt {half}",
         "let last = length(time) - 1",
         "let before = last - 1",
         "let qedge = abs(qstate[1,$&last] - qstate[0,$&before])",

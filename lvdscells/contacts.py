@@ -6,10 +6,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template as tpl
+from .extblock import GATPOLY, POLYRES
 
 CONT = (6, 0)
-GATPOLY = (5, 0)
-POLYRES = (128, 0)
 LOOP_CURRENT_MA = 4.3  # VDD 1.32 V with low rppd
 
 

@@ -45,17 +45,11 @@ class Rect:
     def cy(self) -> int:
         return (self.y1 + self.y2) // 2
 
-    def moved(self, dx: int, dy: int) -> "Rect":
-        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
-
     def grown(self, d: int) -> "Rect":
         return Rect(self.x1 - d, self.y1 - d, self.x2 + d, self.y2 + d)
 
     def overlaps(self, other: "Rect") -> bool:
         return self.x1 < other.x2 and other.x1 < self.x2 and self.y1 < other.y2 and other.y1 < self.y2
-
-    def contains(self, x: int, y: int) -> bool:
-        return self.x1 <= x <= self.x2 and self.y1 <= y <= self.y2
 
 
 def bound(rects) -> Rect:
@@ -211,11 +205,6 @@ class Instance:
         metal = self.shapes("metal1")
         return bound(m for m in metal if any(m.overlaps(c) for c in contacts))
 
-    def heads(self) -> list:
-        """Metal1 over the two contact heads of a resistor, in the cell's own order."""
-        contacts = [self.map(r) for r in self.cell.merged("polycont")]
-        metal = self.shapes("metal1")
-        return [next(m for m in metal if m.overlaps(c)) for c in contacts]
 
 
 # LAYOUT OF ONE CELL

@@ -123,20 +123,6 @@ def delay_lines(segments, figure="rx.tpd_ps"):
     return "\n".join(lines)
 
 
-def rate_lines(segments):
-    edges = sum(1 for a, b in zip(PATTERN, PATTERN[1:]) if a != b)
-    lines = []
-    for rate, start, stop, bit in segments:
-        window = f"(later ge {start:.6g}) * (later lt {stop:.6g})"
-        lines += [
-            f"let counted = mean(qedge * {window}) * length(qedge)",
-            f"let countedn = mean(qnedge * {window}) * length(qnedge)",
-            f"let passed = (abs(counted - {edges}) lt 0.5) * (abs(countedn - {edges}) lt 0.5) * {rate}",
-            "let rate = (rate + passed + abs(rate - passed)) / 2",
-        ]
-    return "\n".join(lines)
-
-
 # REPLICA
 
 def instances(text):
@@ -224,7 +210,7 @@ def deck(corner, vcm):
         "MAXSTEP": "20p",
         "DELAY": delay_lines(segments),
         "DELAY_LOW": delay_lines(segments, "rx.tpd_bias_low_ps"),
-        "RATE": rate_lines(segments),
+        "RATE": "\n".join(benchgen.rate_lines(segments, "v(tq)", "v(tqn)", "half")),
         **{key: f"{value:.6g}" for key, value in windows.items()},
     }
     text = TEMPLATE.read_text()

@@ -23,9 +23,9 @@ def layout(root: Path, run_dir: Path) -> CellLayout:
 
     # RESISTOR HALVES
     centre = cell.width // 2
-    upper = cell.place("R1", cells[0], centre - PITCH // 2, RESISTOR_Y)
-    lower = cell.place("R2", cells[1], centre + PITCH // 2, RESISTOR_Y)
-    heads = [sorted(r.shapes("metal2"), key=lambda s: s.y1) for r in (upper, lower)]
+    left = cell.place("R1", cells[0], centre - PITCH // 2, RESISTOR_Y)
+    right = cell.place("R2", cells[1], centre + PITCH // 2, RESISTOR_Y)
+    heads = [sorted(r.shapes("metal2"), key=lambda s: s.y1) for r in (left, right)]
     for r in heads:
         if len(r) != 2:
             raise RuntimeError(f"{NAME}: expected two Metal2 heads on each rppd, found {len(r)}")
@@ -37,8 +37,8 @@ def layout(root: Path, run_dir: Path) -> CellLayout:
         cell.port(name, "metal2", pin)
 
     # CENTRE TAP ACROSS THE UPPER HEADS
-    left, right = heads[0][1], heads[1][1]
-    tap = Rect(left.x1, left.y1, right.x2, left.y1 + PIN_HEIGHT)
+    first, second = heads[0][1], heads[1][1]
+    tap = Rect(first.x1, first.y1, second.x2, first.y1 + PIN_HEIGHT)
     cell.rect("metal2", tap)
     cell.port("CT", "metal2", tap)
     return cell

@@ -180,13 +180,7 @@ echo "rx.idle_q_mv = $&idleq"
 echo "rx.idle_qn_mv = $&idleqn"
 
 * rate pattern
-let qstate = v(tq) gt half
-let qnstate = v(tqn) gt half
-let qedge = abs(qstate[1,$&n] - qstate[0,$&m])
-let qnedge = abs(qnstate[1,$&n] - qnstate[0,$&m])
-let later = time[1,$&n]
-let rate = 0
 @RATE@
-echo "rx.rate_mbps = $&rate"
+echo "rx.rate_mbps = $&rate_mbps"
 .endc
 .end

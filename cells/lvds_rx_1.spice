@@ -1,8 +1,10 @@
 .subckt lvds_rx_1 INP INN Q QN BIAS VDD VSS
 
 * PREAMPLIFIER
-XM1 OUTN INP TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=8 m=1
-XM2 OUTP INN TAIL VSS sg13_hv_nmos w=40u l=0.5u ng=8 m=1
+XM1 OUTN INP TAIL VSS sg13_hv_nmos
++ w=40u l=0.5u ng=8 m=1
+XM2 OUTP INN TAIL VSS sg13_hv_nmos
++ w=40u l=0.5u ng=8 m=1
 XM3 TAIL BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=5
 XR1 VDD OUTN VSS rppd w=0.5u l=7u
 XR2 VDD OUTP VSS rppd w=0.5u l=7u

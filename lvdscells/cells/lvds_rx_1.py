@@ -5,10 +5,11 @@ from ..magic import CellLayout
 
 NAME = "lvds_rx_1"
 
-# preamplifier, steering pair and the gate drive in signal order; the pMOS mirrors sit above the steering pair
+# preamplifier with its fail-safe pair, steering stage and gate drive in signal order; the
+# regenerative loads sit above the steering pair
 ROWS = Rows(
-    nmos=["XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XM21", "XM22", "XM23", "XM24", "XM8", "XM9"],
-    pmos=["XM7", "XM16", "XM17", "XM18", "XM19", "XM20", "XM10", "XM11"],
+    nmos=["XM1", "XM2", "XM3", "XM28", "XM29", "XM25", "XM4", "XM5", "XM6", "XM23", "XM24", "XM8", "XM9"],
+    pmos=["XM7", "XM16", "XM26", "XM27", "XM17", "XM18", "XM10", "XM11"],
     anchor="XM4",
 )
 

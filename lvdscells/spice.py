@@ -4,7 +4,7 @@ import re
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,17 +48,7 @@ def locked_corners(path=LIMITS):
     }
 
 
-def cold_corners(corners):
-    # Slow nMOS is otherwise only seen hot, where the bias mirror has its most headroom.
-    return {
-        f"{name}_cold": replace(corners[name], name=f"{name}_cold", temp=-40.0)
-        for name in ("ss", "sf")
-    }
-
-
 CORNERS = locked_corners()
-COLD_CORNERS = cold_corners(CORNERS)
-ALL_CORNERS = {**CORNERS, **COLD_CORNERS}
 
 
 # DECK HEADER

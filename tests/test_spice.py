@@ -64,17 +64,19 @@ def test_parse_ignores_simulator_chatter():
 
 
 def test_corners_follow_limits():
-    assert set(spice.CORNERS) == {"tt", "ss", "sf", "fs"}
+    assert list(spice.CORNERS) == ["tt", "ss", "sf", "fs", "ff", "ss_cold", "sf_cold"]
     assert spice.CORNERS["ss"].res == "wcs" and spice.CORNERS["ss"].cap == "wcs"
     assert spice.CORNERS["sf"].res == "typ"
+    assert spice.CORNERS["ff"].res == "bcs" and spice.CORNERS["ff"].vdd == 1.32
 
 
-def test_cold_corners():
+def test_cold_corners_are_the_locked_ones():
     for name in ("ss", "sf"):
-        cold = spice.ALL_CORNERS[f"{name}_cold"]
+        cold = spice.CORNERS[f"{name}_cold"]
         assert cold.temp == -40
         assert cold.process == name
         assert cold.vdd == spice.CORNERS[name].vdd
+        assert cold.res == spice.CORNERS[name].res
 
 
 def test_header_slow_names_wcs():

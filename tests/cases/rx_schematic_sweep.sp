@@ -36,14 +36,6 @@ XL tinp tinn lq lqn biasl vdd 0 lvds_rx_1
 CLQ lq 0 10f
 CLQN lqn 0 10f
 
-* IDLE: THE INPUT FALLS FROM +200 MV TO EQUAL LEVELS
-VDDI vddi 0 {vdd}
-VIP iinp 0 pwl(@IDLE_P@)
-VIN iinn 0 pwl(@IDLE_N@)
-XI iinp iinn iq iqn bias vddi 0 lvds_rx_1
-CIQ iq 0 10f
-CIQN iqn 0 10f
-
 * LAYOUT WIRING
 @WIRING@
 
@@ -69,11 +61,6 @@ let gain = ($dplus - (v(xs.outp) - v(xs.outn))) / @GAIN_STEP@
 echo "rx.gain = $&gain"
 
 * levels at both input signs
-alter VSP dc = @VCM@
-alter VSN dc = @VCM@
-op
-let dmid = v(xs.gp)
-echo "rx.drive_mid_v = $&dmid"
 alter VSP dc = @STATIC_HIGH@
 alter VSN dc = @STATIC_LOW@
 op
@@ -139,13 +126,11 @@ echo "rx.pull_off_ua = $&ioff"
 echo "rx.off_over_restore = $&leak"
 
 * transient
-save v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn) v(lq) v(lqn) v(iq) v(iqn) i(VDDI)
+save v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn) v(lq) v(lqn)
 tran @STEP@ @STOP@ 0 @MAXSTEP@
-linearize v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn) v(lq) v(lqn) v(iq) v(iqn) i(VDDI)
+linearize v(rinp) v(rinn) v(rq) v(rqn) v(tq) v(tqn) v(lq) v(lqn)
 let half = @VDD@ / 2
 let span = @SPAN@
-let n = length(time) - 1
-let m = n - 1
 
 * threshold both ways
 let vid = v(rinp) - v(rinn)
@@ -169,15 +154,6 @@ let qnstate = v(tqn) gt half
 let qstate = v(lq) gt half
 let qnstate = v(lqn) gt half
 @DELAY_LOW@
-
-* idle supply and outputs
-let settled = time ge @IDLE_START@
-let idle = -1e6 * mean(settled * i(VDDI)) / mean(settled)
-let idleq = 1000 * v(iq)[$&n]
-let idleqn = 1000 * v(iqn)[$&n]
-echo "rx.idle_ivdd_ua = $&idle"
-echo "rx.idle_q_mv = $&idleq"
-echo "rx.idle_qn_mv = $&idleqn"
 
 * rate pattern
 @RATE@

@@ -58,3 +58,9 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=False))
+
+
+# OPTIONS
+def pytest_addoption(parser):
+    parser.addoption("--rx-hazards-all", action="store_true",
+                     help="run the receiver hazard study at ss as well as tt")

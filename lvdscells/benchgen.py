@@ -14,7 +14,9 @@ IDLE_AT = 5e-9  # the idle receivers' inputs reach equal levels here
 IDLE_FROM = 0.2  # differential input that each idle receiver leaves
 IDLE_WINDOW = 5e-9  # settled idle window at the end of the run
 VALID_SHARE = 0.9  # idle Q above this share of VDD and QN below the rest, clear of any gate's threshold
-SWEEP_STEP = 1e-4  # slow DC sweep of the differential input
+SWEEP_STEP = 1e-4  # slow DC sweep of the differential input inside +-SWEEP_FINE
+SWEEP_FINE = 0.06  # every crossing of a receiver that meets rx_threshold lies inside this
+SWEEP_COARSE = 2e-3  # sweep step outside +-SWEEP_FINE
 SWITCHING_VCM = 0.75  # lowest common mode at which the switching figures are taken
 DRIVE_FLOOR = 0.1  # lowest common mode of the switching instances
 
@@ -105,18 +107,48 @@ def widest_run_lines(flags: str, figure: str, step_mv: float) -> list:
     ]
 
 
+def sweep_grid(amplitude: float):
+    """Points of the coarse part on each side, points of the fine part, and points of one direction."""
+    coarse = round((amplitude - SWEEP_FINE) / SWEEP_COARSE)
+    fine = round(2 * SWEEP_FINE / SWEEP_STEP)
+    if coarse < 1 or abs(coarse * SWEEP_COARSE + SWEEP_FINE - amplitude) > 1e-12:
+        raise ValueError(f"a sweep to {amplitude} V does not fit the coarse grid")
+    return coarse, fine, 2 * coarse + fine
+
+
+def sweep_source(amplitude: float) -> str:
+    """B-source that maps the travel (one volt a point) onto the added differential input, up and back."""
+    coarse, fine, turn = sweep_grid(amplitude)
+    position = f"({turn} - abs(v(travel) - {turn}))"
+    return (
+        f"bsweep sweep 0 v = {SWEEP_COARSE:g} * min({position}, {coarse})"
+        f" + {SWEEP_STEP:g} * max(min({position}, {coarse + fine}) - {coarse}, 0)"
+        f" + {SWEEP_COARSE:g} * max({position} - {coarse + fine}, 0)"
+    )
+
+
 def sweep_lines(amplitude: float) -> list:
-    """ngspice lines for the slow DC sweep: overlap in each direction, the larger one, and the peak supply."""
-    turn = 2 * amplitude
-    margin = SWEEP_STEP / 2
-    step_mv = SWEEP_STEP * 1e3
-    return [
-        f"dc vtravel 0 {2 * turn:g} {SWEEP_STEP:g}",
+    """ngspice lines for the slow DC sweep: overlap in each direction, the larger one, and the peak supply.
+
+    Inside the fine part a run counts its points at SWEEP_STEP. Outside it the points lie SWEEP_COARSE
+    apart, and a run there counts SWEEP_COARSE a point, so a band of Q and QN alike out there is never
+    read as narrower than one coarse step."""
+    _, _, turn = sweep_grid(amplitude)
+    fine = f"(abs(v(id)) lt {SWEEP_FINE + SWEEP_STEP / 2:g})"
+    lines = [
+        f"dc vtravel 0 {2 * turn} 1",
         "let qstate = v(q) gt v(half)",
         "let qnstate = v(qn) gt v(half)",
         "let alike = 1 - abs(qstate - qnstate)",
-        *widest_run_lines(f"alike * (v(travel) le {turn + margin:g})", "overlap_up_mv", step_mv),
-        *widest_run_lines(f"alike * (v(travel) ge {turn - margin:g})", "overlap_down_mv", step_mv),
+    ]
+    for direction, part in (("up", f"(v(travel) le {turn + 0.5})"), ("down", f"(v(travel) ge {turn - 0.5})")):
+        lines += [
+            *widest_run_lines(f"alike * {part} * {fine}", f"fine_{direction}", SWEEP_STEP * 1e3),
+            *widest_run_lines(f"alike * {part} * (1 - {fine})", f"coarse_{direction}", SWEEP_COARSE * 1e3),
+            f"let overlap_{direction}_mv = (fine_{direction} + coarse_{direction}"
+            f" + abs(fine_{direction} - coarse_{direction})) / 2",
+        ]
+    return lines + [
         "let overlap_mv = (overlap_up_mv + overlap_down_mv + abs(overlap_up_mv - overlap_down_mv)) / 2",
         f"let ends = abs(v(id)) gt {0.95 * amplitude:g}",
         "let wrong = ends * (abs(qstate - (v(id) gt 0)) + abs(qnstate - (v(id) lt 0)))",
@@ -172,12 +204,13 @@ def rx_deck(amplitude: float = 0.2) -> str:
         f"cq q 0 {LOAD}",
         f"cqn qn 0 {LOAD}",
         "",
-        f"* SLOW SWEEP: IN DC, TRAVEL FROM 0 TO {4 * amplitude:g} V TAKES THE INPUT FROM -{amplitude * 1e3:g} TO +{amplitude * 1e3:g} MV AND BACK",
+        f"* SLOW SWEEP: IN DC, TRAVEL FROM 0 TO {2 * sweep_grid(amplitude)[2]} V TAKES THE INPUT FROM -{amplitude * 1e3:g} TO +{amplitude * 1e3:g} MV AND BACK",
+        f"* in {SWEEP_STEP * 1e3:g} mV steps inside +-{SWEEP_FINE * 1e3:g} mV and {SWEEP_COARSE * 1e3:g} mV steps outside.",
         f"* The sweep adds to the pattern's level at time 0 (-{amplitude * 1e3:g} mV) and is 0 in the transient. One sweep keeps",
         "* each point's solution as the start of the next, also at the turn, so a receiver with",
         "* hysteresis stays on its branch both ways.",
         "vtravel travel 0 0",
-        f"bsweep sweep 0 v = {2 * amplitude:g} - abs(v(travel) - {2 * amplitude:g})",
+        sweep_source(amplitude),
         "",
         "* PROBES",
         "vlevel level 0 {vcm}",

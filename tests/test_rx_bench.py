@@ -4,7 +4,8 @@ import re
 import pytest
 
 from lvdscells import spice
-from lvdscells.benchgen import PATTERN, RATES_MBPS, SWEEP_STEP, edges, pattern_points, rx_deck
+from lvdscells.benchgen import (PATTERN, RATES_MBPS, SWEEP_COARSE, SWEEP_FINE, SWEEP_STEP, edges,
+                                pattern_points, rx_deck, sweep_grid)
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+(?:at|from)=.*)?$", re.M)
 CELL = spice.ROOT / "cells" / "lvds_rx_1.spice"
@@ -272,6 +273,35 @@ bqn QN 0 v = time > 0 ? v(VDD) * (0.5 + 0.5 * tanh((-10m - v(INP, INN)) / 2m)) :
     figures = run_bench(tmp_path, model)
     assert "vth_mv" in figures and "ivdd_peak_ua" in figures
     assert "overlap_mv" not in figures
+
+
+def banded(low, high):
+    """A comparator at 0 whose QN also goes high from low to high volts of differential input."""
+    return f"""
+.subckt lvds_rx_1 INP INN Q QN BIAS VDD VSS
+bq Q 0 v = v(VDD) * (0.5 + 0.5 * tanh(v(INP, INN) / 0.2m))
+bqn QN 0 v = v(VDD) * (1 - (0.5 + 0.5 * tanh(v(INP, INN) / 0.2m)) * (0.5 + 0.5 * tanh(({low} - v(INP, INN)) / 0.2m) + 0.5 + 0.5 * tanh((v(INP, INN) - ({high})) / 0.2m)))
+.ends lvds_rx_1
+"""
+
+
+@pytest.mark.parametrize("low, high, overlap", [
+    (0.0951, 0.1049, 10.0),  # five coarse points at 96 to 104 mV, 2 mV each
+    (0.0901, 0.0919, 0.0),  # between two coarse points, which the coarse grid cannot see
+    (0.0581, 0.0639, 2.0),  # 1.9 mV of fine points up to 60 mV, then one coarse point at 62 mV
+])
+def test_overlap_outside_the_fine_part(tmp_path, low, high, overlap):
+    fine = sweep_points_between(low, min(high, SWEEP_FINE))
+    coarse = sum(1 for k in range(1, 71) if low < SWEEP_FINE + k * SWEEP_COARSE < high) * SWEEP_COARSE * 1e3
+    assert max(fine, coarse) == pytest.approx(overlap, abs=1e-9)
+    assert run_bench(tmp_path, banded(low, high))["overlap_mv"] == pytest.approx(overlap, abs=1e-6)
+
+
+def test_sweep_grid_fits_the_amplitude():
+    coarse, fine, turn = sweep_grid(0.2)
+    assert (coarse, fine, turn) == (70, 1200, 1340)
+    with pytest.raises(ValueError):
+        sweep_grid(0.2011)
 
 
 @pytest.mark.parametrize("bump, peak", [("90u", 290), ("110u", 310)])

@@ -1,4 +1,4 @@
-// LVDS receiver: Q follows the sign of INP - INN, QN its complement.
+// LVDS receiver: Q follows the sign of INP - INN and is high with equal inputs, QN its complement.
 module lvds_rx_1 (
     input  INP,
     input  INN,
@@ -8,6 +8,6 @@ module lvds_rx_1 (
     inout  VDD,
     inout  VSS
 );
-  assign Q  = (INP ^ INN) ? INP : 1'bx;
-  assign QN = (INP ^ INN) ? INN : 1'bx;
+  assign Q  = (INP ^ INN) ? INP : 1'b1;
+  assign QN = ~Q;
 endmodule

@@ -7,7 +7,7 @@ A small row-based LVDS cell kit for IHP SG13G2, meant for a read-out link that m
 | cell | function | state |
 |---|---|---|
 | lvds_term_100 | differential termination, two 50 ohm rppd halves with a centre tap CT | layout, LEF, functional Verilog, `term` bench |
-| lvds_rx_1 | 1.2 V receiver: hv input pair with rppd loads, a steering pair whose mirrored currents drive the CVSL-style restore push-pull, and output inverters (doc/rx.rst) | layout, LEF, functional Verilog, `rx` bench, schematic sweep |
+| lvds_rx_1 | 1.2 V receiver: hv input pair with rppd loads and a fail-safe pair, a regenerative steering stage with cross-coupled loads, inverters driving the CVSL-style restore, and output inverters; Q high with equal inputs (doc/rx.rst) | layout, LEF, functional Verilog, `rx` bench, schematic sweep |
 
 The rest of the plan (bias, driver, converter, tap, fill, decap, CPL buffer and the routed loop-back block) is listed in `signoff/pending` until it is built. Every cell sits on the 0.48 by 15.12 um site `lvds_site` (doc/template.rst).
 

@@ -23,14 +23,17 @@ DROPPED = {
     "cross_from_preamp": ("ss", 1.25, "vth_mv", "void", 50),
     "no_failsafe_pair": ("fs", 0.0, "idle_valid", "min", 1),
     "schmitt_gate_drive": ("ss", 1.25, "tpd_ps", "max", 600),
+    "preamp_5_units": ("ff", 1.5, "ivdd_peak_ua", "max", 300),
 }
+BIAS = {"preamp_5_units": "24u"}  # BIAS unit current where it differs from the bench's 20 uA
 
 
-def bench_deck(cell: Path, corner, vcm: float) -> str:
+def bench_deck(cell: Path, corner, vcm: float, ibias: str = "20u") -> str:
     title, body = benchgen.rx_deck().split("\n", 1)
-    if ".param vcm=1.25" not in body:
-        raise ValueError("the rx bench no longer sets vcm with .param vcm=1.25")
-    body = body.replace(".param vcm=1.25", f".param vcm={vcm:g}")
+    for line in (".param vcm=1.25", ".param ibias=20u"):
+        if line not in body:
+            raise ValueError(f"the rx bench no longer has the line {line}")
+    body = body.replace(".param vcm=1.25", f".param vcm={vcm:g}").replace(".param ibias=20u", f".param ibias={ibias}")
     return "\n".join([title, spice.header(corner), cell.read_text(), body])
 
 
@@ -50,7 +53,7 @@ def run_candidate(name: str) -> dict:
     corner, vcm, _, sense, _ = DROPPED[name]
     folder = RUNS / f"{name}_{corner}_vcm{vcm:g}"
     try:
-        spice.run(bench_deck(CASES / f"{name}.spice", spice.CORNERS[corner], vcm), folder)
+        spice.run(bench_deck(CASES / f"{name}.spice", spice.CORNERS[corner], vcm, BIAS.get(name, "20u")), folder)
     except spice.SpiceError as error:
         if sense != "void":
             raise
@@ -62,10 +65,10 @@ def run_candidate(name: str) -> dict:
 def results():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = dict(zip(DROPPED, pool.map(run_candidate, DROPPED)))
-    lines = ["candidate            corner   VCM   figure         value   limit"]
+    lines = ["candidate            corner   VCM   figure         value   limit  (BIAS 20 uA unless named)"]
     for name, (corner, vcm, figure, sense, limit) in DROPPED.items():
         value = "void" if "void" in found[name] else f"{found[name].get(figure, float('nan')):.1f}"
-        lines.append(f"{name:20s} {corner:8s} {vcm:4.2f}  {figure:13s} {value:>7s}  {sense} {limit}")
+        lines.append(f"{name:20s} {corner:8s} {vcm:4.2f}  {figure:13s} {value:>7s}  {sense} {limit}  {BIAS.get(name, '')}")
     print("\n" + "\n".join(lines))
     return found
 

@@ -4,8 +4,8 @@ import re
 import pytest
 
 from lvdscells import spice
-from lvdscells.benchgen import (PATTERN, RATES_MBPS, SWEEP_COARSE, SWEEP_FINE, SWEEP_STEP, edges,
-                                pattern_points, rx_deck, sweep_grid)
+from lvdscells.benchgen import (IDLE_HOLD, IDLE_WINDOW, PATTERN, RATES_MBPS, SWEEP_COARSE, SWEEP_FINE,
+                                SWEEP_STEP, edges, idle_points, pattern_points, rx_deck, sweep_grid)
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+(?:at|from)=.*)?$", re.M)
 CELL = spice.ROOT / "cells" / "lvds_rx_1.spice"
@@ -179,10 +179,18 @@ def test_low_common_mode_gives_the_idle_figures_only(tmp_path, vcm):
 
 def test_idle_inputs_never_go_below_ground():
     deck = rx_deck()
-    for name in ("vpinp", "vpinn", "vninp", "vninn"):
+    for name in ("vinp", "vinn"):
         line = next(line for line in deck.splitlines() if line.startswith(name + " "))
         levels = re.findall(r"\{vcm([+-][\d.]+)?\}", line)
-        assert levels and all(float(shift or 0) >= 0 for shift in levels)
+        assert len(levels) >= 4 and all(float(shift or 0) >= 0 for shift in levels)
+
+
+def test_idle_windows_follow_each_approach():
+    inp, inn, (plus, minus) = idle_points(100e-9)
+    assert inp[-1][0] == inn[-1][0] == minus[1]
+    # from +IDLE_FROM: INP falls to INN before the first window, INN rises only after it
+    assert inp[2] == (pytest.approx(plus[1] - IDLE_HOLD), "{vcm}") and inn[1][0] == plus[1]
+    assert plus[1] - plus[0] == pytest.approx(IDLE_WINDOW) and minus[1] - minus[0] == pytest.approx(IDLE_WINDOW)
 
 
 # IDLE STATE

@@ -3,8 +3,9 @@ Design review
 
 The plan had one review round before any design work, with findings DR-1 to DR-11, and a second
 review by reading (cases R2-1 to R2-5). Replacing the receiver's source followers changed the
-architecture, so that circuit had a third review of the same kind (RV findings). The table keeps each finding with its failing case, its
-severity, the fix taken here and the test or run that covers it. Where the covering part is not
+architecture, so that circuit had a third review of the same kind (RV findings). The regenerative
+receiver that replaced its push-pull drive had a fourth review (RV2 findings). The tables keep each
+finding with its failing case, its severity, the fix taken here and the test or run that covers it. Where the covering part is not
 built yet, the column names the build step that adds it, and ``signoff/pending`` holds the open row.
 
 First review
@@ -29,8 +30,8 @@ First review
        a push-pull mirror drive of the pull-down gates replaced them (doc/rx.rst, third review
        below).
      - ``tests/test_rx_schematic.py`` (sweep on the schematic with estimated layout wiring, also
-       at ss and sf at -40 C); rows rx_threshold, rx_threshold_mismatch and rx_threshold_cold of
-       the ``rx`` bench on the extracted layout.
+       at all seven corners); rows rx_threshold (ss_cold and sf_cold included) and
+       rx_threshold_mismatch of the ``rx`` bench on the extracted layout.
    * - DR-2
      - CI budget rows added to 66 min against 60, and the upset study ran twice.
      - serious
@@ -118,9 +119,9 @@ project row in ``signoff/pending``.
        VDDH 3.465 V.
      - Driver, receiver and bias benches also run at ss and sf at -40 C and report the worse figure.
        The level shifter is sized at sf, -40 C, VDD 1.08 V and VDDH 3.465 V.
-     - The receiver runs cold in the project rows rx_threshold_cold and rx_delay_cold, which
-       showed the planned follower drive failing (fixed by the new drive). The bias and driver
-       benches are not built yet (``kit:bench:cold_slow_corners``).
+     - The locked corners ss_cold and sf_cold now hold every receiver row, and the project row
+       rx_delay_cold runs the delay at ss and -40 C. The bias and driver benches are not built yet
+       (``kit:bench:cold_slow_corners``).
    * - R2-3
      - A hit on the common-mode loop can push the output common mode out of the receiver's range for
        several bits without a sign change, so it never counts as an upset.
@@ -164,43 +165,128 @@ are merged below.
        high, and the cell draws 500 to 660 uA on the schematic and 851 uA on the extracted layout
        at tt.
      - serious
-     - None yet. A dead band with feedback onto the gate nodes held a valid state but left 400 to
-       540 uA. Restore-gated charge paths, and a class-AB drive with keepers, met the idle current
-       but added 200 ps or more at ss (doc/rx.rst, Idle state). The receiver needs another drive
-       or a fail-safe offset inside the threshold budget.
-     - Project rows rx_idle_supply and rx_idle_state of the ``rx`` bench (open in
-       ``signoff/pending``); ``tests/test_rx_schematic.py::test_idle_state`` (listed misses).
+     - Fixed by the regenerative receiver (doc/rx.rst): cross-coupled loads at twice the diodes make
+       MP and MN digital, inverters drive GP and GN, XM25 sets Q high with equal inputs and the
+       fail-safe pair keeps the preamplifier's outputs at their level below 0.7 V of common mode.
+       The push-pull drive is kept as a test case that still draws 851 uA at idle.
+     - Locked rows rx_failsafe_state, rx_failsafe_supply, rx_complementary and
+       rx_supply_any_input of the ``rx`` bench; ``tests/test_rx_schematic.py`` (test_idle_state,
+       test_complementary); ``tests/test_rx_candidates.py``.
    * - RV-O2
      - With 24 uA units the static current passes 300 uA for valid inputs under 77 mV (326 uA at
        50 mV, tt).
      - minor
-     - None. rx_supply is defined at 200 mV input, as the bench drives it, and rx_supply_bias holds
-       the 24 uA case there. The small-input current belongs with the idle fix.
-     - rx_supply and rx_supply_bias rows.
+     - Fixed at tt and ss: the regenerative stage has no input-dependent branch current, and the
+       peak over a slow sweep stays within about 10 uA of the settled figure. At ff with 24 uA
+       units the receiver draws just over 300 uA (RV2-2).
+     - rx_supply_any_input (locked) and the project row rx_supply_bias, now also at ff.
    * - RV-L2
      - The low push-pull gate node holds a critical charge equal to sg13g2_buf_1's at 200 mV input
        and 0.76 to 0.93 of it at 50 mV input or 16 uA units.
      - moderate
-     - None yet; more hold current or capacitance on GP and GN costs delay, which has no margin
-       left at 16 uA.
-     - seu_rx row, which must strike GP and GN at 50 mV input as well (upset study, build step 7).
+     - The low GP or GN node of the new circuit holds 1.49 to 1.91 times sg13g2_buf_1's weakest
+       node. The weakest receiver node is now the high MP or MN node of the off side: 0.85 of the
+       buffer at tt with 50 mV input and 16 uA units, 0.97 at ss, and 1.22 to 1.91 at 200 mV input
+       (schematic, no layout parasitics). Open.
+     - ``pytest -s tests/test_rx_hazards_schematic.py --rx-hazards-all``; the seu_rx row of the
+       upset study (build step 7), which must strike MP and MN at 50 mV input.
    * - RV-L3
      - A 2 fF coupling edge moves the off SP/SN node by 47 % and MP/MN by 15 %, against the 10 %
        row. Q and QN do not move.
      - moderate
-     - None yet; the capacitance that would hold these nodes costs delay.
-     - rx_coupling row (rx_hazards bench, build step 6).
+     - SP and SN are gone. On the new circuit the largest glitch is 11.8 % on MP at ss with 50 mV
+       input and 16 uA units, 10.4 % at tt, and at most 9.3 % at 200 mV input (schematic). Q and
+       QN do not move. Open.
+     - ``pytest -s tests/test_rx_hazards_schematic.py --rx-hazards-all``; rx_coupling row
+       (rx_hazards bench, build step 6).
    * - RV-B1
      - The delay with the 83 um layout was 702 to 856 ps at tt and ss (full Magic extraction), and
        more with 16 uA units.
      - serious
-     - Two-row placement (62.4 um), narrow Metal3 tracks 0.9 um apart, drains on the inner stripes
-       and a resizing against the layout's wiring gave 414 ps at tt and 506 ps at ss on the
-       extracted layout, and 559 ps at ss with 16 uA units.
-     - rx_delay, rx_delay_vcm, rx_delay_cold and the project row rx_delay_bias (all met).
+     - The push-pull drive met the delay on a 62.4 um layout (506 ps at ss). The regenerative
+       receiver swings MP and MN by about 0.8 V and misses it again at ss (RESULT_DELAY). Open.
+     - rx_delay, rx_delay_vcm, rx_delay_cold and the project row rx_delay_bias (missed at ss, listed
+       in ``signoff/pending``).
    * - RV-B2
      - Driver 1000 ps, receiver as extracted and converter 150 ps leave no room in the 2000 ps
        loop-back budget for the routed pad nets.
      - serious
-     - The receiver's extracted 506 ps (559 ps at 16 uA) leaves about 290 to 340 ps for routing.
+     - With the receiver's extracted delay at ss, about RESULT_ROOM ps are left for routing, and none
+       at 16 uA units. Open until the driver and the block exist.
      - loop_delay row with the routed block (build steps 4 and 5).
+
+Fourth review: the regenerative receiver
+----------------------------------------
+
+One reviewer who had no part in the redesign got the plan, the locked limits, the kit notes and
+the new schematic, and tried to break it with single-receiver decks on the kit's models and with
+copies of the ``rx`` bench: headroom of every stage, the fail-safe state from 0 to 1.5 V in 0.1 V
+steps from both input signs, hysteresis and offset over 30 mismatch samples at tt, power-up at all
+seven corners, and BIAS units of 16 to 24 uA. All figures are schematic-level and come from the
+reviewer's own decks, which are not kept in the repository; the last column names the committed
+test or row that measures each case now. The reviewer stopped at five faults. The layout had been drawn from the same schematic before the review ended, so the
+review did not come before the layout as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV2-1
+     - With MOS mismatch at tt the up-trip (Q rising) averages -7.3 mV with a sigma of 5.3 mV and
+       is positive in 4 of 30 samples, up to +3.7 mV at VCM 1.5 V. Those dies keep Q low when
+       the inputs become equal from INN above INP. In copies of the ``rx`` bench, 7 of 30
+       samples give rx.idle_valid = 0. rx.vth_mv cannot see it, because it takes the larger trip.
+     - serious
+     - None yet. The hysteresis of the 2:1 cross-coupled loads (17 mV at tt, 20 mV at sf) is too
+       wide for the offset of XM25. Narrower loads collapse at ss_cold (RV2-5), and more offset
+       moves the down-trip towards the 50 mV of rx_threshold_mismatch. It needs a steering stage
+       with saturated devices, which allows narrower loads, and larger devices for a lower sigma.
+     - Project row rx_failsafe_mismatch (30 samples at tt, VCM 1.25 V), open in
+       ``signoff/pending``.
+   * - RV2-2
+     - At ff, VCM 1.5 V and 24 uA units the receiver draws 303.9 uA at +-200 mV, 318.6 uA at idle
+       and 337.2 uA at the sweep's peak; at 22.6 uA, the top of the trimmed bias, 305.4 uA at
+       idle. The locked rows run at 20 uA, where the peak is 297.9 uA.
+     - serious
+     - None yet. One BIAS unit less in the preamplifier tail (test case preamp_5_units, with
+       0.5/7 um loads to keep the drop) still peaks at 311.6 uA at ff with 24 uA units
+       (``pytest -s tests/test_rx_candidates.py``), and slows the preamplifier.
+     - Project row rx_supply_bias at tt, ss and ff, open in ``signoff/pending``.
+   * - RV2-3
+     - At ss with 16 uA units the delay is 602 to 617 ps on the schematic, 600.5 ps at 17.4 uA
+       (the bottom of the trimmed bias).
+     - moderate
+     - None; the extracted delay at ss is over 600 ps at 20 uA as well (RV-B1).
+     - rx_delay, rx_delay_vcm, rx_delay_bias and rx_delay_cold, open in ``signoff/pending``.
+   * - RV2-4
+     - At VCM 0.7 to 0.8 V, where the input pair and the fail-safe pair share the tail, the steering
+       devices leave saturation and the stage has a stable state with MP and MN both low. At fs,
+       VCM 0.7 V, Q and QN are both high over 4.1 mV of a slow sweep at 567 uA (15.9 mV with
+       16 uA units); at ss_cold, VCM 0.8 V, over about 1 mV at 512 uA.
+     - moderate
+     - None yet. The same headroom fix as RV2-1 would keep the stage regenerative at low
+       common mode. The locked switching rows start at VCM 1.0 V, and the fail-safe state at equal
+       inputs holds at every common mode.
+     - Project rows rx_complementary_low_vcm and rx_supply_low_vcm at VCM 0.8 and 0.9 V, open in
+       ``signoff/pending``. The bench takes switching figures only from VCM 0.75 V up.
+   * - RV2-5
+     - DR-1's headroom claim fails at the corners. At VCM 1.5 V and +-200 mV the on input device is
+       out of saturation by 29 mV at tt and up to 139 mV at ss; XM6 is in triode at ss, sf and
+       ss_cold (96 instead of 120 uA at ss with 24 uA units). No threshold failed from it.
+     - minor
+     - None. The load drop was kept at the plan's 0.19 V; a smaller drop lowers the gain that
+       the offset and the mismatch are divided by.
+     - rx_threshold at all corners and VCM 1.0 to 1.5 V (met).
+
+Checked and found sound by the reviewer: the threshold at every corner and bias (at most 33.1 mV
+on the schematic), Q and QN complementary at VCM 1.0 to 1.5 V at every corner and in 60 mismatch
+sweeps, the fail-safe state at every corner and bias from 0 to 1.5 V reached from both signs,
+power-up with VDD ramping in 100 ns at all seven corners with BIAS arriving early or late, the
+three ratio rules (0.16 to 0.30, at most 3.1e-5, and 1.33 times the current of sg13g2_buf_1's
+pMOS), and the rate. The reviewer did not run the extracted netlist, the hazard benches or mismatch
+at other corners.

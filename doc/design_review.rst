@@ -147,7 +147,7 @@ Third review: the changed receiver
 Three reviewers who had no part in the change got the plan, the locked limits, the changed
 schematic and its note. Each hunted one kind of failure (ordinary operation; limits, errors and
 mode changes; budgets) with hand calculations and ngspice decks on the kit's models, and stopped at
-five faults. Their decks are kept in ``build/review`` of the working tree where they ran. Duplicates
+five faults. Their decks stayed in the working tree where they ran and are not part of the repository. Duplicates
 are merged below.
 
 .. list-table::
@@ -177,8 +177,8 @@ are merged below.
        50 mV, tt).
      - minor
      - Fixed at tt and ss: the regenerative stage has no input-dependent branch current, and the
-       peak over a slow sweep stays within about 10 uA of the settled figure. At ff with 24 uA
-       units the receiver draws just over 300 uA (RV2-2).
+       peak over a slow sweep stays within about 16 uA of the settled figure. At ff with 24 uA
+       units the extracted receiver draws 293.2 uA, 7 uA under the limit (RV2-2).
      - rx_supply_any_input (locked) and the project row rx_supply_bias, now also at ff.
    * - RV-L2
      - The low push-pull gate node holds a critical charge equal to sg13g2_buf_1's at 200 mV input
@@ -204,15 +204,16 @@ are merged below.
        more with 16 uA units.
      - serious
      - The push-pull drive met the delay on a 62.4 um layout (506 ps at ss). The regenerative
-       receiver swings MP and MN by about 0.8 V and misses it again at ss (RESULT_DELAY). Open.
+       receiver swings MP and MN by about 0.8 V and misses it again at ss: 691 ps at ss and 581 ps at tt
+       on the rc-extracted 74.4 um layout, 771 ps at ss with 16 uA units. Open.
      - rx_delay, rx_delay_vcm, rx_delay_cold and the project row rx_delay_bias (missed at ss, listed
        in ``signoff/pending``).
    * - RV-B2
      - Driver 1000 ps, receiver as extracted and converter 150 ps leave no room in the 2000 ps
        loop-back budget for the routed pad nets.
      - serious
-     - With the receiver's extracted delay at ss, about RESULT_ROOM ps are left for routing, and none
-       at 16 uA units. Open until the driver and the block exist.
+     - With the receiver's extracted 691 ps at ss, about 160 ps are left for routing, and none at
+       16 uA units. Open until the driver and the block exist.
      - loop_delay row with the routed block (build steps 4 and 5).
 
 Fourth review: the regenerative receiver
@@ -246,8 +247,8 @@ review did not come before the layout as planned.
        wide for the offset of XM25. Narrower loads collapse at ss_cold (RV2-5), and more offset
        moves the down-trip towards the 50 mV of rx_threshold_mismatch. It needs a steering stage
        with saturated devices, which allows narrower loads, and larger devices for a lower sigma.
-     - Project row rx_failsafe_mismatch (30 samples at tt, VCM 1.25 V), open in
-       ``signoff/pending``.
+     - Project row rx_failsafe_mismatch (30 samples at tt, VCM 1.25 V): 2 of 30 samples give
+       rx.idle_valid 0 on the rc-extracted layout, open in ``signoff/pending``.
    * - RV2-2
      - At ff, VCM 1.5 V and 24 uA units the receiver draws 303.9 uA at +-200 mV, 318.6 uA at idle
        and 337.2 uA at the sweep's peak; at 22.6 uA, the top of the trimmed bias, 305.4 uA at
@@ -256,7 +257,8 @@ review did not come before the layout as planned.
      - None yet. One BIAS unit less in the preamplifier tail (test case preamp_5_units, with
        0.5/7 um loads to keep the drop) still peaks at 311.6 uA at ff with 24 uA units
        (``pytest -s tests/test_rx_candidates.py``), and slows the preamplifier.
-     - Project row rx_supply_bias at tt, ss and ff, open in ``signoff/pending``.
+     - Project row rx_supply_bias at tt, ss and ff: met on the rc-extracted layout with 293.2 uA
+       at ff. The margin is 7 uA, and the schematic case of the review stays on record.
    * - RV2-3
      - At ss with 16 uA units the delay is 602 to 617 ps on the schematic, 600.5 ps at 17.4 uA
        (the bottom of the trimmed bias).
@@ -272,8 +274,10 @@ review did not come before the layout as planned.
      - None yet. The same headroom fix as RV2-1 would keep the stage regenerative at low
        common mode. The locked switching rows start at VCM 1.0 V, and the fail-safe state at equal
        inputs holds at every common mode.
-     - Project rows rx_complementary_low_vcm and rx_supply_low_vcm at VCM 0.8 and 0.9 V, open in
-       ``signoff/pending``. The bench takes switching figures only from VCM 0.75 V up.
+     - Project rows rx_complementary_low_vcm and rx_supply_low_vcm at VCM 0.8 and 0.9 V: met on
+       the rc-extracted layout (0.5 mV at ss_cold and VCM 0.8 V, 271.8 uA at ff). The bench takes
+       switching figures only from VCM 0.75 V up, so the reviewer's case at 0.7 V is not measured
+       by any row and stays open.
    * - RV2-5
      - DR-1's headroom claim fails at the corners. At VCM 1.5 V and +-200 mV the on input device is
        out of saturation by 29 mV at tt and up to 139 mV at ss; XM6 is in triode at ss, sf and

@@ -1,8 +1,3 @@
-"""Each cell's Verilog header lists its ports in the order of its .subckt line and of lvds.toml.
-
-signoff's logic bench connects ports by name, so a swapped header passes there, yet breaks
-any instance written in schematic order.
-"""
 import re
 import tomllib
 from pathlib import Path
@@ -58,6 +53,8 @@ def files(cell):
     return ROOT / "cells" / f"{cell}.v", ROOT / "cells" / f"{cell}.spice"
 
 
+# signoff's logic bench connects ports by name, so only this test sees a header whose order breaks
+# an instance written in schematic order.
 @pytest.mark.parametrize("cell", CONFIG["library"]["cells"])
 def test_header_follows_schematic_and_config(cell):
     check(cell, *files(cell), LISTED.get(cell))

@@ -119,10 +119,10 @@ negative input offset. The offset moves the whole hysteresis loop below zero inp
 inputs read as INP above INN from either side.
 
 Below about 0.7 V of input common mode the hv pair is off. Without XM28 and XM29 the preamplifier
-outputs would rise to VDD, the steering stage would lose its headroom, and at fs and VCM 0 the cell
-rests with Q and QN both high. The fail-safe pair has its gates on BIAS and its sources on TAIL,
-so it takes the tail current only when the input pair leaves TAIL near VSS. OUTP and OUTN then
-keep their working level, and XM25 decides the state.
+outputs would rise to VDD, the steering stage would lose its headroom, and at fs and VCM 0 the
+fail-safe state is lost (Tried and dropped). The fail-safe pair has its gates on BIAS and its
+sources on TAIL, so it takes the tail current only when the input pair leaves TAIL near VSS. OUTP
+and OUTN then keep their working level, and XM25 decides the state.
 
 Ratio sizing
 ------------
@@ -170,7 +170,7 @@ preamp_latch        push-pull drive with an nMOS latch on OUTP and OUTN         
 cross_1p5           cross-coupled loads at 1.5 times the diodes                 peak supply 534.2 uA at ss_cold, VCM 1.0 V
 cross_1p8           cross-coupled loads at 1.8 times the diodes                 peak supply 514.4 uA at ss_cold, VCM 1.0 V
 cross_from_preamp   XM26 and XM27 sourced from OUTN and OUTP                    no switching in the threshold ramp at ss
-no_failsafe_pair    without XM28 and XM29                                       Q and QN both high at fs, VCM 0 V
+no_failsafe_pair    without XM28 and XM29                                       rx.idle_valid 0 at fs, VCM 0 V
 schmitt_gate_drive  push-pull GP into a Schmitt trigger, GN its inverse         delay 795.1 ps at ss
 preamp_5_units      five-unit preamplifier tail, 0.5/7 um loads                 peak supply 311.6 uA at ff, 24 uA units
 ==================  ==========================================================  ==========================================

@@ -152,21 +152,23 @@ def sweep_source(amplitude: float) -> str:
     )
 
 
-def sweep_lines(amplitude: float) -> list:
-    """ngspice lines for the slow DC sweep: overlap in each direction, the larger one, and the peak supply.
+def overlap_lines(q: str, qn: str, vid: str, travel: str, source: str, half: str, turn: float,
+                  travel_step: float = 1, amplitude: float = 0.2, fine_span=SWEEP_FINE) -> list:
+    """ngspice lines that leave, from a DC sweep of travel up to turn and back, the vectors overlap_up_mv,
+    overlap_down_mv and overlap_mv (widest run where Q and QN agree), wrong (count of points near either
+    end where an output does not show the input's sign) and ivdd_peak_ua (largest current out of source).
 
-    Inside the fine part a run counts its points at SWEEP_STEP. Outside it the points lie SWEEP_COARSE
-    apart, and a run there counts SWEEP_COARSE a point, so a band of Q and QN alike out there is never
-    read as narrower than one coarse step."""
-    _, _, turn = sweep_grid(amplitude)
-    fine = f"(abs(v(id)) lt {SWEEP_FINE + SWEEP_STEP / 2:g})"
+    Inside +-fine_span of input a run counts its points at SWEEP_STEP. Outside it the points lie
+    SWEEP_COARSE apart, and a run there counts SWEEP_COARSE a point, so a band of Q and QN alike out
+    there is never read as narrower than one coarse step. fine_span None counts every point as fine."""
+    fine = "1" if fine_span is None else f"(abs({vid}) lt {fine_span + SWEEP_STEP / 2:g})"
     lines = [
-        f"dc vtravel 0 {2 * turn} 1",
-        "let qstate = v(q) gt v(half)",
-        "let qnstate = v(qn) gt v(half)",
+        f"let qstate = {q} gt {half}",
+        f"let qnstate = {qn} gt {half}",
         "let alike = 1 - abs(qstate - qnstate)",
     ]
-    for direction, part in (("up", f"(v(travel) le {turn + 0.5})"), ("down", f"(v(travel) ge {turn - 0.5})")):
+    for direction, part in (("up", f"({travel} le {turn + travel_step / 2:g})"),
+                            ("down", f"({travel} ge {turn - travel_step / 2:g})")):
         lines += [
             *widest_run_lines(f"alike * {part} * {fine}", f"fine_{direction}", SWEEP_STEP * 1e3),
             *widest_run_lines(f"alike * {part} * (1 - {fine})", f"coarse_{direction}", SWEEP_COARSE * 1e3),
@@ -175,8 +177,19 @@ def sweep_lines(amplitude: float) -> list:
         ]
     return lines + [
         "let overlap_mv = (overlap_up_mv + overlap_down_mv + abs(overlap_up_mv - overlap_down_mv)) / 2",
-        f"let ends = abs(v(id)) gt {0.95 * amplitude:g}",
-        "let wrong = ends * (abs(qstate - (v(id) gt 0)) + abs(qnstate - (v(id) lt 0)))",
+        f"let ends = abs({vid}) gt {0.95 * amplitude:g}",
+        f"let wrong = ends * (abs(qstate - ({vid} gt 0)) + abs(qnstate - ({vid} lt 0)))",
+        f"let ivdd_peak_ua = -1e6 * vecmin(i({source}))",
+    ]
+
+
+def sweep_lines(amplitude: float) -> list:
+    """ngspice lines for the bench's slow DC sweep: overlap in each direction, the larger one, and the peak
+    supply."""
+    _, _, turn = sweep_grid(amplitude)
+    return [
+        f"dc vtravel 0 {2 * turn} 1",
+        *overlap_lines("v(q)", "v(qn)", "v(id)", "v(travel)", "vdut", "v(half)", turn, amplitude=amplitude),
         "if vecmax(wrong) lt 0.5",
         "print overlap_up_mv",
         "print overlap_down_mv",
@@ -184,7 +197,6 @@ def sweep_lines(amplitude: float) -> list:
         "else",
         "echo Q or QN is in the wrong state at the ends of the sweep, so no overlap is taken",
         "end",
-        "let ivdd_peak_ua = -1e6 * vecmin(i(vdut))",
         "print ivdd_peak_ua",
     ]
 

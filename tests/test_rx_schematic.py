@@ -28,7 +28,6 @@ EDGE = 100e-12
 PATTERN = benchgen.PATTERN
 STOP = 215e-9
 SWEEP_STEP = 1e-4  # slow sweep of the differential input
-ENDS_SHARE = 0.95  # slow-sweep points this close to either end must show the input's sign
 
 VTH_MAX_MV = 50
 IVDD_MAX_UA = 300
@@ -144,24 +143,17 @@ def delay_lines(segments, figure="rx.tpd_ps"):
 
 
 def overlap_lines(q, qn, vid, travel, source, half, turn, step=SWEEP_STEP, amplitude=AMPLITUDE):
-    """Widest run of the slow sweep in each direction over which Q and QN agree, the larger of the two,
-    the points near either end where an output is wrong, and the peak supply."""
+    """The rx bench's slow-sweep measures on a uniform sweep, printed as rx figures with the count of
+    points near either end where an output is wrong."""
     return "\n".join([
-        f"let qstate = {q} gt {half:g}",
-        f"let qnstate = {qn} gt {half:g}",
-        "let alike = 1 - abs(qstate - qnstate)",
-        *benchgen.widest_run_lines(f"alike * ({travel} le {turn + step / 2:g})", "overlapup", step * 1e3),
-        *benchgen.widest_run_lines(f"alike * ({travel} ge {turn - step / 2:g})", "overlapdown", step * 1e3),
-        f"let overlap = {greater('overlapup', 'overlapdown')}",
-        f"let ends = abs({vid}) gt {ENDS_SHARE * amplitude:g}",
-        f"let wrong = ends * (abs(qstate - ({vid} gt 0)) + abs(qnstate - ({vid} lt 0)))",
+        *benchgen.overlap_lines(q, qn, vid, travel, source, f"{half:g}", turn, travel_step=step,
+                                amplitude=amplitude, fine_span=None),
         "let wrongends = mean(wrong) * length(wrong)",
-        f"let peak = -1e6 * vecmin(i({source}))",
-        'echo "rx.overlap_up_mv = $&overlapup"',
-        'echo "rx.overlap_down_mv = $&overlapdown"',
-        'echo "rx.overlap_mv = $&overlap"',
+        'echo "rx.overlap_up_mv = $&overlap_up_mv"',
+        'echo "rx.overlap_down_mv = $&overlap_down_mv"',
+        'echo "rx.overlap_mv = $&overlap_mv"',
         'echo "rx.sweep_wrong_ends = $&wrongends"',
-        'echo "rx.ivdd_peak_ua = $&peak"',
+        'echo "rx.ivdd_peak_ua = $&ivdd_peak_ua"',
     ])
 
 

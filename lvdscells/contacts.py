@@ -9,7 +9,7 @@ from . import template as tpl
 from .extblock import GATPOLY, POLYRES
 
 CONT = (6, 0)
-LOOP_CURRENT_MA = 4.3  # VDD 1.32 V with low rppd
+LOOP_CURRENT_MA = 4.7  # sink at ff with a pad shorted to VDDH and the trim branch full (DR-16)
 
 
 class ContactError(RuntimeError):

@@ -23,22 +23,22 @@ def termination_gds(path, first, second):
     return path
 
 
-def test_fifteen_contacts_carry_the_loop_current(tmp_path):
+def test_sixteen_contacts_carry_the_loop_current(tmp_path):
+    counts = head_contacts(termination_gds(tmp_path / "t.gds", 16, 16), CELL)
+    assert counts == [16, 16]
+    assert check_heads(counts) == 16
+
+
+def test_fifteen_contacts_fail(tmp_path):
     counts = head_contacts(termination_gds(tmp_path / "t.gds", 15, 15), CELL)
-    assert counts == [15, 15]
-    assert check_heads(counts) == 15
-
-
-def test_fourteen_contacts_fail(tmp_path):
-    counts = head_contacts(termination_gds(tmp_path / "t.gds", 14, 14), CELL)
-    with pytest.raises(ContactError, match="14 contacts, 15 needed"):
+    with pytest.raises(ContactError, match="15 contacts, 16 needed"):
         check_heads(counts)
 
 
-@pytest.mark.parametrize("first, second", [(14, 15), (15, 14)])
+@pytest.mark.parametrize("first, second", [(15, 16), (16, 15)])
 def test_weaker_head_decides_in_either_order(tmp_path, first, second):
     counts = head_contacts(termination_gds(tmp_path / "t.gds", first, second), CELL)
-    assert sorted(counts) == [14, 15]
+    assert sorted(counts) == [15, 16]
     with pytest.raises(ContactError):
         check_heads(counts)
 
@@ -64,10 +64,10 @@ def test_cell_without_resistor_fails(tmp_path):
 
 
 def test_needed_count_by_hand():
-    assert needed() == 15  # 4.3 mA / 0.3 mA = 14.3
+    assert needed() == 16  # 4.7 mA / 0.3 mA = 15.7
     assert needed(4.2) == 14
-    assert needed(4.5) == 15
-    assert needed(4.51) == 16
+    assert needed(4.8) == 16
+    assert needed(4.81) == 17
     with pytest.raises(ContactError):
         check_heads([])
 
@@ -75,4 +75,4 @@ def test_needed_count_by_hand():
 def test_built_termination(built_cells):
     counts = head_contacts(built_cells / "gds" / "lvds_term_100.gds", "lvds_term_100")
     assert len(counts) == 4
-    assert check_heads(counts) >= 15
+    assert check_heads(counts) >= 16

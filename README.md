@@ -1,6 +1,6 @@
 # allpair-lvds-cells
 
-A small row-based LVDS cell kit for IHP SG13G2, meant for a read-out link that must keep working under ion hits. Every layout is generated: Python 3.11 writes Magic 8.3 Tcl, Magic runs in batch with the kit's device generators and writes GDS and LEF, and a KLayout Python step adds the EXTBlock marker that Magic leaves off rppd resistors. Each cell has a SPICE schematic in `cells/`, which is the source of the device sizes.
+A small row-based LVDS cell kit for IHP SG13G2, meant for a read-out link that must keep working under ion hits. Every layout is generated: Python 3.11 writes Magic 8.3 Tcl, Magic runs in batch with the kit's device generators and writes GDS and LEF, and a KLayout Python step adds the EXTBlock marker that Magic leaves off rppd resistors. Magic's `lef write -toplayer` keeps only the top layer of each net as pin shapes, so a Python step (`lvdscells/lef.py`) moves the full-width Metal1 rails back from OBS into PIN VDD and PIN VSS and refuses a cell without them. Each cell has a SPICE schematic in `cells/`, which is the source of the device sizes.
 
 ## Cells
 
@@ -28,13 +28,15 @@ The machine must provide these on `PATH`, with `PDK_ROOT` pointing at the kit fo
 
 - `signoff`, the project's sign-off command. It is required. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 - Magic 8.3 with the kit's magicrc, ngspice 45 with the kit's OSDI models, and make.
+- OpenROAD (26Q2 was used) for `tests/test_power_grid.py`, which fails when it is missing.
 - Python 3.11. The venv gets `klayout` and `pytest` from PyPI.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
-| `lvdscells/` | row template, Magic writer and runner, two-row placer and router, EXTBlock step, contact count, bench generator, cell generators |
+| `lvdscells/` | row template, Magic writer and runner, LEF pin step, two-row placer and router, EXTBlock step, contact count, bench generator, cell generators |
+| `block/` | OpenROAD Tcl of the routed loop-back block, which so far holds `row_power.tcl` (one abutted row of every cell, with `check_power_grid` on VDD, VSS and BIAS) |
 | `cells/` | schematics (`.spice`) and functional Verilog models |
 | `lef/` | committed LEF views, equal to the built ones (`[[rebuilt]]`) |
 | `benches/` | signoff benches; `rx.sp` is written by `python -m lvdscells.benchgen` |

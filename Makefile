@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := lvds_term_100 lvds_rx_1
+CELLS := lvds_term_100 lvds_rx_1 lvds_bias_1
 CONFIG := signoff/lvds.toml
 
 .PHONY: all cells views lock signoff test clean

@@ -48,7 +48,7 @@ XM14 KICK BIAS VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 XM15 PG KICK VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
 
 * COMPENSATION AND BIAS FILTER
-XM16 VDD PG VDD VDD sg13_lv_pmos w=10u l=10u ng=2 m=1
+XM16 VDD PG VDD VDD sg13_lv_pmos w=9.9u l=10u ng=2 m=1
 XM9 VSS BIAS VSS VSS sg13_lv_nmos w=12u l=10u ng=2 m=1
 
 .ends

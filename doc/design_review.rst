@@ -4,7 +4,8 @@ Design review
 The plan had one review round before any design work, with findings DR-1 to DR-11, and a second
 review by reading (cases R2-1 to R2-5). Replacing the receiver's source followers changed the
 architecture, so that circuit had a third review of the same kind (RV findings). The regenerative
-receiver that replaced its push-pull drive had a fourth review (RV2 findings). The tables keep each
+receiver that replaced its push-pull drive had a fourth review (RV2 findings). A review of the
+bias cell and driver before they were built gave DR-12 to DR-16. The tables keep each
 finding with its failing case, its severity, the fix taken here and the test or run that covers it. Where the covering part is not
 built yet, the column names the build step that adds it, and ``signoff/pending`` holds the open row.
 
@@ -50,16 +51,19 @@ First review
    * - DR-5
      - Swing budget of a self-biased reference left 12 and 4 mV of margin and fell to 247 mV cold.
      - moderate
-     - Bias forces 0.5 VDD across rppd, so the swing is VDD times an rppd ratio.
-     - bias_current and tx_swing rows at all corners and a hand calculation of the swing budget
-       (build step 2).
+     - Bias forces 0.5 VDD across rppd, so the swing is VDD times an rppd ratio. DR-12 later added
+       a trim of the reference, which leaves the termination's rppd spread in the swing.
+     - bias_current on the extracted layout at all seven corners; ``tests/test_swing_budget.py``
+       (term-by-term budget from the bias and termination schematics, 281 to 398 mV into
+       lvds_term_100). tx_swing waits for the driver (build step 2).
    * - DR-6
      - A 4 um termination half has 11 contacts a head, 3.3 mA against the 4.3 mA loop current; PAD
        nets could route at 0.2 um with single vias.
      - moderate
-     - Halves 5.5 um wide. The built termination has 16 contacts on each head (15 needed). The
-       block is to route PAD nets with a non-default rule of 2.2 um and via arrays of 11 cuts.
-     - ``tests/test_contacts.py`` (15 passes, 14 fails, either head order, missing and garbled
+     - Halves 5.5 um wide. The built termination has 16 contacts on each head, which DR-16 now
+       asks for. The block is to route PAD nets with a non-default rule and via arrays (2.4 um and
+       12 cuts since DR-16).
+     - ``tests/test_contacts.py`` (16 passes, 15 fails, either head order, missing and garbled
        GDS fail, and the built cell). The PAD net width and cut count test comes with the block
        (build step 4).
    * - DR-7
@@ -120,8 +124,8 @@ project row in ``signoff/pending``.
      - Driver, receiver and bias benches also run at ss and sf at -40 C and report the worse figure.
        The level shifter is sized at sf, -40 C, VDD 1.08 V and VDDH 3.465 V.
      - The locked corners ss_cold and sf_cold now hold every receiver row, and the project row
-       rx_delay_cold runs the delay at ss and -40 C. The bias and driver benches are not built yet
-       (``kit:bench:cold_slow_corners``).
+       rx_delay_cold runs the delay at ss and -40 C. The ``bias`` bench holds every bias row at all
+       seven corners. The driver bench is not built yet (``kit:bench:cold_slow_corners``).
    * - R2-3
      - A hit on the common-mode loop can push the output common mode out of the receiver's range for
        several bits without a sign change, so it never counts as an upset.
@@ -132,7 +136,8 @@ project row in ``signoff/pending``.
      - With the termination on another die, opposite rppd corners give 457 or 243 mV of swing.
      - The bias reference resistor becomes trimmable, and tx.vod_mv is also run with driver and
        termination at opposite rppd corners.
-     - not built yet (``kit:bench:tx_far_termination``)
+     - The trim is built (lvds_bias_1, DR-12). The run at opposite rppd corners waits for the
+       driver (``kit:bench:tx_far_termination``).
    * - R2-5
      - Receiver delay and rate are only specified at 200 mV input, so a bench at VCM 1.25 V passes
        while VCM 1.0 V at ss starves the tail.
@@ -140,6 +145,66 @@ project row in ``signoff/pending``.
        delay and the lowest rate.
      - Handled: the project rows rx_delay_vcm and rx_rate_vcm run the ``rx`` bench at VCM 1.0,
        1.25 and 1.5 V at tt and ss on the extracted layout.
+
+Review of the bias cell and driver
+----------------------------------
+
+One reviewer with no part in the plan worked these cases before the bias cell and the driver were
+built. The driver's rows stay open in ``signoff/pending`` until lvds_tx_1 exists (build order
+step 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-12
+     - (VDD/2)/R on rppd spreads from 16.0 uA (ss) to 24.6 uA (ff), wider than the 16 to 24 uA of
+       bias_current, and gives 466 mV into an ideal 100 ohm load at ff.
+     - serious
+     - lvds_bias_1 trims its reference with TRIM0 to TRIM2 (seven equal rppd segments in binary
+       groups). The ``bias`` bench chooses the code at 1.2 V and 25 C in each corner's process and
+       resistor corner and measures at the corner's own VDD and temperature.
+     - Rows bias_current (all seven corners) and the project row bias_trim_range on the extracted
+       layout in ``signoff run``; ``tests/test_bias_bench.py`` (the search, its ends and broken
+       candidates); ``tests/test_swing_budget.py`` (281 to 426 mV into 100 ohm from the
+       schematics). tx_swing_external waits for the driver.
+   * - DR-13
+     - Sink cascodes with gates near 1.0 V starve the lv units at ss_cold (2.67 mA from 175 units
+       under 1000 um), so the loop saturates and the common mode rises.
+     - serious
+     - Cascode gates from a VDDH-fed replica in lvds_tx_1.
+     - tx_common_mode and tx_swing at ss_cold and tx_low_voltage_stress, when the driver exists
+       (``kit:cell:lvds_tx_1``).
+   * - DR-14
+     - The driver's 3.5 mA return lifts its units 13 to 24 mV above the bias cell's VSS, an 11 to
+       25 % mirror error and 239 mV at ss_cold.
+     - serious
+     - The driver re-references BIAS onto its own VSS and VDDH buses.
+     - tx_swing and tx_swing_external on the rc-extracted layout, when the driver exists. Every cell
+       is now extracted with ``parasitics = "rc"``.
+   * - DR-15
+     - 100 pF on the termination's CT moves the common-mode pole to 0.22 MHz and leaves about 10
+       degrees of phase margin.
+     - moderate
+     - The datasheet states the largest CT capacitance (at least 20 pF), and the loop is
+       compensated for it.
+     - A driver bench run with that capacitor, when the driver exists.
+   * - DR-16
+     - With a pad shorted to VDDH at ff the sink draws 4.68 mA, over the 4.3 mA sizing of the
+       driver's path and the termination's heads.
+     - moderate
+     - Every path sized for 4.7 mA: 16 contacts a termination head, 12 cuts a via level, PAD nets
+       of at least 2.4 um.
+     - ``tests/test_contacts.py`` holds the built termination to 16 contacts a head at 4.7 mA.
+       tx_short_circuit at ff and the PAD net test wait for the driver and the block.
+
+The reviewer did not simulate the bias cell. Its start-up, loop stability and a forced high-current
+state were checked here on the schematic (``tests/test_bias_loop.py``, doc/bias.rst).
 
 Third review: the changed receiver
 ----------------------------------

@@ -67,8 +67,12 @@ Generated views
 ---------------
 
 Magic writes the LEF of each cell with ``FIXED_BBOX``, ``LEFclass CORE``, ``LEFsite lvds_site`` and
-``LEFsymmetry "X Y"``, and pins on their top layer only. Rails extend 0.44 um past the bottom and top
-edges, as the standard cells of the kit do. The build writes every view under ``build/``, and
+``LEFsymmetry "X Y"``, and pins on their top layer only. A net that rises from its rail to Metal2
+inside the cell would then have its rail under OBS, and OpenROAD's ``check_power_grid`` reports
+PSM-0039 for it on a row with Metal1 followpins. ``lvdscells/lef.py`` therefore moves the full-width
+Metal1 rails into PIN VDD and PIN VSS, keeps the Metal5 track in PIN BIAS, and refuses a cell that
+lacks one of them. Rails extend 0.44 um past the bottom and top edges, as the standard cells of the
+kit do. The build writes every view under ``build/``, and
 ``make views`` copies the LEF files into ``lef/``. The ``[[rebuilt]]`` entry of ``signoff/lvds.toml``
 holds the committed copies equal to the built ones.
 
@@ -76,5 +80,8 @@ Tests
 -----
 
 ``tests/test_template.py`` holds the height on the Metal1 and Metal3 pitch, the BIAS track on the
-Metal5 grid, the keep-outs and the committed site LEF to this module. signoff's ``drc`` and
-``abutment`` checks judge the drawn cells.
+Metal5 grid, the keep-outs and the committed site LEF to this module. ``tests/test_lef.py`` holds
+every committed cell LEF to its rail and track pins, and ``tests/test_power_grid.py`` runs
+``block/row_power.tcl`` on one abutted row of every cell, where ``check_power_grid`` must pass on
+VDD, VSS and BIAS, and must fail on VDD with the receiver's LEF as Magic wrote it and on BIAS with
+one empty site in the row. signoff's ``drc`` and ``abutment`` checks judge the drawn cells.

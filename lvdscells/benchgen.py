@@ -420,7 +420,8 @@ def bias_deck() -> str:
         "",
         f"* START-UP: LAST TIME THE UNIT CURRENT IS OUTSIDE {STARTUP_BAND * 100:g} % OF ITS OPERATING POINT",
         f"tran 0.5n {STARTUP_STOP:g}",
-        "let settle = abs(-1e6 * i(ecopy) / $final - 1)",
+        "let ratio = -1e6 * i(ecopy) / $final",
+        "let settle = abs(ratio - 1)",
         f"meas tran startup_s when settle={STARTUP_BAND:g} cross=last",
         f"meas tran settle_end find settle at={STARTUP_STOP:g}",
         f"if settle_end > {STARTUP_BAND:g}",
@@ -429,6 +430,8 @@ def bias_deck() -> str:
         "end",
         "let startup_ns = 1e9 * startup_s",
         "print startup_ns",
+        "let startup_peak_pct = 100 * vecmax(ratio)",
+        "print startup_peak_pct",
         ".endc",
         ".end",
     ]

@@ -9,7 +9,7 @@ from .extblock import add_extblock
 from .lef import LefError, write_view
 from .magic import MagicError, build
 
-CELLS = ["lvds_term_100", "lvds_rx_1"]
+CELLS = ["lvds_term_100", "lvds_rx_1", "lvds_bias_1"]
 
 
 def build_cell(name: str, root: Path, build_dir: Path) -> Path:

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import template as tpl
 
 MAGIC_UNIT = 5  # nm per internal unit at magscale 1 2
+LAMBDA = 10  # nm per unit of a .mag file without a magscale line
 KIT = "ihp-sg13g2"
 DEVICE_LIBRARY = "sg13g2"
 MAGIC_TIMEOUT = 600
@@ -105,17 +106,29 @@ MOS_DEFAULTS = {"guard": 0, "conn_gates": 1, "full_metal": 1, "viasrc": 0, "viad
                 "viagate": 0, "doports": 0}
 RPPD_DEFAULTS = {"guard": 0, "bar": 0, "doports": 0}
 
+# Under W 0.16 um the generator leaves 0.145 um of Metal1 between the gate contact and the
+# dog-boned diffusion contacts (M1.b 0.18 um). Those devices get their gate contact moved out
+# far enough that a via pad on the gate bar keeps the space too.
+NARROW_WIDTH = 0.16
+NARROW_GATE_TO_POLYCONT = 0.31
+
 
 def mos(kind: str, w: float, l: float, nf: int = 1, gate: str = "top") -> DeviceCell:
     if kind not in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"):
         raise ValueError(f"unknown transistor {kind}")
     params = {"w": _fmt(w), "l": _fmt(l), "nf": nf, "m": 1, **MOS_DEFAULTS,
               "topc": int(gate == "top"), "botc": int(gate == "bottom")}
+    if w < NARROW_WIDTH:
+        params["gate_to_polycont"] = _fmt(NARROW_GATE_TO_POLYCONT)
     return DeviceCell(kind, params)
 
 
-def rppd(w: float, l: float) -> DeviceCell:
-    return DeviceCell("rppd", {"w": _fmt(w), "l": _fmt(l), **RPPD_DEFAULTS})
+def rppd(w: float, l: float, vias: bool = True) -> DeviceCell:
+    """vias False leaves the heads on Metal1, where a lone Metal2 pad would fall short of M2.d."""
+    params = {"w": _fmt(w), "l": _fmt(l), **RPPD_DEFAULTS}
+    if not vias:
+        params["vias"] = 0
+    return DeviceCell("rppd", params)
 
 
 def _fmt(value: float) -> str:
@@ -123,6 +136,7 @@ def _fmt(value: float) -> str:
 
 
 _RECT = re.compile(r"^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
+_SCALE = re.compile(r"^magscale (\d+) (\d+)$", re.M)
 
 
 def parse_mag(text: str) -> tuple[dict, Rect | None]:
@@ -131,6 +145,12 @@ def parse_mag(text: str) -> tuple[dict, Rect | None]:
     layer = None
     if not text.startswith("magic"):
         raise MagicError("not a Magic layout file")
+    # a cell whose coordinates all fall on the lambda grid is written without the magscale line
+    scale = _SCALE.search(text)
+    numerator, denominator = (int(v) for v in scale.groups()) if scale else (1, 1)
+    if LAMBDA * numerator % denominator:
+        raise MagicError(f"magscale {numerator} {denominator} is off the 5 nm grid")
+    unit = LAMBDA * numerator // denominator
     for line in text.splitlines():
         if line.startswith("<< "):
             layer = line[3:-3].strip()
@@ -140,7 +160,7 @@ def parse_mag(text: str) -> tuple[dict, Rect | None]:
         match = _RECT.match(line)
         if match is None:
             raise MagicError(f"unparsed line in layer {layer}: {line!r}")
-        x1, y1, x2, y2 = (int(v) * MAGIC_UNIT for v in match.groups())
+        x1, y1, x2, y2 = (int(v) * unit for v in match.groups())
         layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
     if not layers:
         raise MagicError("layout file holds no paint")

@@ -5,8 +5,11 @@ TAP_EDGE_MARGIN = 200  # keeps contact arrays of abutted cells 0.4 um apart
 NWELL_TIE_INSET = 240  # NW.e holds at the side edges of a cell that ends a row
 
 
-def frame(layout: CellLayout, nwell: bool = True):
-    """Rails, ties, NWell band and BIAS track that every row cell carries unchanged."""
+def frame(layout: CellLayout, nwell: bool = True, bias: str = "input"):
+    """Rails, ties, NWell band and BIAS track that every row cell carries unchanged.
+
+    The BIAS pin is an input except in the bias cell, which drives the track.
+    """
     width = layout.width
 
     # RAILS
@@ -32,7 +35,7 @@ def frame(layout: CellLayout, nwell: bool = True):
         layout.rect("metal1", Rect(0, contact.y1 - 50, width, tpl.VDD_RAIL.high))
 
     # BIAS TRACK
-    bias = Rect(0, tpl.BIAS_TRACK.low, width, tpl.BIAS_TRACK.high)
-    layout.rect(tpl.BIAS_LAYER, bias)
-    layout.port("BIAS", tpl.BIAS_LAYER, bias, use="signal", direction="input")
+    track = Rect(0, tpl.BIAS_TRACK.low, width, tpl.BIAS_TRACK.high)
+    layout.rect(tpl.BIAS_LAYER, track)
+    layout.port("BIAS", tpl.BIAS_LAYER, track, use="signal", direction=bias)
     return layout

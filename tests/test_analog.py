@@ -1,6 +1,8 @@
 import pytest
 
-from lvdscells.analog import FloorplanError, Track, left_edge, rail_source, stacks
+from lvdscells import template as tpl
+from lvdscells.analog import (NWELL_DIFF_ENCLOSURE, PMOS_BOTTOM, PMOS_DIFF_TOP, FloorplanError,
+                              Track, left_edge, pmos_bottom, rail_source, stacks)
 from lvdscells.magic import DeviceCell, Instance, Rect
 from lvdscells.schematic import Device
 
@@ -83,3 +85,26 @@ def test_inner_drain_swaps_the_groups():
 def test_mirrored_instance_keeps_its_stripes():
     inst = Instance("XM", three_stripe_device(), 2000, 0, "FX")
     assert sorted(r.x1 for r in inst.drains()) == [790, 1790]
+
+
+def pmos_cell(diffusion_height):
+    cell = DeviceCell("sg13_lv_pmos", {"w": "probe"})
+    cell.layers = {"pdiff": [Rect(-500, 0, 500, diffusion_height)]}
+    cell.bbox = Rect(-600, -370, 600, diffusion_height + 180)
+    return cell
+
+
+def test_short_pmos_sits_on_the_row_bottom():
+    assert pmos_bottom(pmos_cell(4000)) == PMOS_BOTTOM
+
+
+def test_tall_pmos_ends_under_the_nwell_tie():
+    cell = pmos_cell(4950)
+    assert pmos_bottom(cell) - cell.bbox.y1 + 4950 == PMOS_DIFF_TOP
+
+
+def test_pmos_past_the_band_fails():
+    room = PMOS_DIFF_TOP - (tpl.NWELL_BAND.low + NWELL_DIFF_ENCLOSURE)
+    pmos_bottom(pmos_cell(room))
+    with pytest.raises(FloorplanError, match="too tall"):
+        pmos_bottom(pmos_cell(room + 5))

@@ -12,7 +12,8 @@ RPPD_END = 35.0  # ohm um at each head
 TRIM_SEGMENTS = {"TRIM2": ["XR7", "XR8", "XR9", "XR10"], "TRIM1": ["XR11", "XR12"], "TRIM0": ["XR13"]}
 FIXED = ["XR5", "XR6"]
 FIGURE = re.compile(r"^\w+\s*=\s*\S+", re.M)
-FIGURES = ["bias.trim_code", "bias.trim_in_range", "bias.iref_ua", "bias.ivdd_ua", "bias.startup_ns"]
+FIGURES = ["bias.trim_code", "bias.trim_in_range", "bias.iref_ua", "bias.ivdd_ua", "bias.startup_ns",
+           "bias.startup_peak_pct"]
 
 
 DIODE = "xdiode BIAS BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1"
@@ -117,6 +118,13 @@ def test_startup_is_the_last_exit_from_the_band(tmp_path):
         found[delay] = bench_figures(tmp_path, stub(current), name=f"delay{delay * 1e9:.0f}")["bias.startup_ns"]
         assert delay * 1e9 < found[delay] < delay * 1e9 + 100
     assert found[1010e-9] - found[500e-9] == pytest.approx(510, abs=2)
+
+
+@pytest.mark.parametrize("share, peak", [(1.5, 150), (0.5, 100)])
+def test_startup_peak(tmp_path, share, peak):
+    current = f"{linear('18u', 0.04)} * (1 + ({share} - 1) * (time > 0) * (time < 500n))"
+    figures = bench_figures(tmp_path, stub(current))
+    assert figures["bias.startup_peak_pct"] == pytest.approx(peak, abs=1)
 
 
 def test_startup_that_never_settles_voids_the_run(tmp_path):

@@ -48,7 +48,7 @@ def test_bad_port_use_refused():
 
 
 def test_parse_mag_reads_nm():
-    layers, box = parse_mag("magic\ntech ihp-sg13g2\n<< metal1 >>\nrect -10 0 20 40\n<< end >>\n")
+    layers, box = parse_mag("magic\ntech ihp-sg13g2\nmagscale 1 2\n<< metal1 >>\nrect -10 0 20 40\n<< end >>\n")
     assert layers["metal1"] == [Rect(-50, 0, 100, 200)]
     assert box == Rect(-50, 0, 100, 200)
 
@@ -106,3 +106,23 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(MagicError, match="magicrc missing"):
         magic.magicrc()
+
+
+def test_parse_mag_without_magscale_reads_lambda():
+    layers, _ = parse_mag("magic\ntech ihp-sg13g2\n<< poly >>\nrect -25 0 25 10\n<< end >>\n")
+    assert layers["poly"] == [Rect(-250, 0, 250, 100)]
+
+
+def test_parse_mag_refuses_off_grid_magscale():
+    with pytest.raises(MagicError, match="magscale"):
+        parse_mag("magic\nmagscale 1 3\n<< poly >>\nrect 0 0 3 3\n")
+
+
+def test_narrow_device_moves_its_gate_contact_out():
+    assert magic.mos("sg13_lv_nmos", 0.15, 2).params["gate_to_polycont"] == "0.31"
+    assert "gate_to_polycont" not in magic.mos("sg13_lv_nmos", 0.16, 2).params
+
+
+def test_rppd_heads_stay_on_metal1_on_request():
+    assert magic.rppd(0.5, 2.6, vias=False).params["vias"] == 0
+    assert "vias" not in magic.rppd(0.5, 2.6).params

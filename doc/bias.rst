@@ -18,8 +18,10 @@ L 1 um), so its current is a device count times the unit current.
   their segments, which keeps each switch's on-resistance the same share of its segment.
 - XM13 lifts KICK whenever BIAS is low, and XM15 then draws PG down until current flows. Once BIAS
   is up, XM14 holds KICK near VSS and the start-up path carries about 1 uA.
-- XM16 (pMOS, 10/10 um) loads PG and sets the dominant pole of the reference loop. XM9 (nMOS,
-  12/10 um, 1.2 to 1.35 pF at the BIAS level) filters coupling into the track.
+- XM16 (pMOS, 9.9/10 um) loads PG and sets the dominant pole of the reference loop. XM9 (nMOS,
+  12/10 um) filters coupling into the track and raises its critical charge. It gives 1.14 to
+  1.33 pF over the corners at 0.36 V of gate, under the lowest BIAS level, and 1.52 pF in strong
+  inversion against 1.85 pF of oxide (``pytest -s tests/test_bias_loop.py``).
 
 The OTA's tail is a fifth of a unit (XM3, 1/1 um) on BIAS itself, so the OTA has no current before
 the reference does, which is the state the start-up path leaves. The load pMOS run at the current
@@ -117,6 +119,19 @@ to under 5 % of ringing, and shows that the cell returns to its operating point 
 after PG is held at VSS with 200 uA pushed into BIAS for 200 ns. The dropped one-unit tail below
 stays in such a high state.
 
+Layout
+------
+
+The cell is 88.32 um wide (184 sites) on the row template, with the rails, ties, NWell band and
+Metal5 track of every cell. The six long resistors lie in a stack at the left edge, the divider
+halves (XR4 to XR1) in the four lower rows and the reference pair (XR5, XR6) above them, and the
+seven trim segments (XR7 to XR13) stand upright beside the stack, joined head to head. The nMOS
+row holds the trim switches, the OTA pair and tail, the diode, the start-up devices and the BIAS
+capacitor, in that order, and the pMOS row in the NWell band holds XM16, the mirror pair XM6 and
+XM7, the OTA load and XM13. Matched pairs sit side by side in the same orientation. Every BIAS
+terminal rises to the track through its own via stack, and the LEF declares the BIAS pin as an
+output in this cell only.
+
 Tried and dropped
 -----------------
 
@@ -143,4 +158,27 @@ The candidates are the cell's schematic with the one change, in ``tests/cases/bi
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The whole ``signoff run`` at commit fa1469d measured the rc-extracted layout at every corner. The
+limits are bias_current (16 to 24 uA, all corners), bias_supply (at most 150 uA at tt, ss and ff),
+bias_startup (at most 1000 ns, all corners) and the project row bias_trim_range (1 at all corners).
+Start-up is counted from the start of the 100 ns VDD ramp to the last time the unit current leaves
+5 % of its operating point, with the full row's load of 199 units and 100 fF of track on BIAS.
+
+========  ====  ===============  =========  =========  ==========  ==========
+corner    code  trim error (%)   unit (uA)  VDD (uA)   start (ns)  peak (%)
+========  ====  ===============  =========  =========  ==========  ==========
+tt        4     -0.35            19.93      67.85      257         100
+ss        6     +0.03            17.39      57.36      447         100
+sf        4     -0.48            17.50      59.70      418         100
+fs        4     -0.22            18.08      61.32      233         108
+ff        2     +0.91            22.41      79.41      220         126
+ss_cold   6     +0.03            18.11      58.89      271         111
+sf_cold   4     -0.48            18.01      60.93      267         117
+========  ====  ===============  =========  =========  ==========  ==========
+
+Every row passes. The unit and supply currents lie within 0.6 % of the schematic figures
+(``signoff sim signoff/lvds.toml bias --schematic``), the start-up times within 21 % (fs: 233
+against 192 ns), and the wiring of the cell adds 109 fF in all (pex). On the extracted termination the same run reads 104.5, 111.5
+and 97.8 ohm at tt, ss and ff, about 4.5 ohm above the schematic, which moves the
+lvds_term_100 column of the swing budget up by about 4 % (312 to 414 mV at those corners), still
+inside 250 to 450 mV.

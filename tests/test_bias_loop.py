@@ -186,3 +186,36 @@ def test_cell_returns_from_a_forced_high_state(tmp_path):
 def test_forced_high_state_holds_the_dropped_tail(tmp_path):
     before, during, after = forced_high((CASES / "unit_tail.spice").read_text(), "tt", tmp_path)
     assert after > 50
+
+
+# BIAS FILTER CAPACITOR
+TOX = 2.2404e-9  # toxo of the kit's lv nMOS
+LOWEST_BIAS = 0.36  # under the lowest BIAS level of the bias bench, 0.38 V at ff
+
+
+def gate_capacitance(device, corner: str, gate_volts: float, run_dir) -> float:
+    deck = f"""* gate capacitance of {device.name}
+{spice.header(spice.CORNERS[corner])}
+vgate gate 0 dc {gate_volts} ac 1
+xcap 0 gate 0 0 sg13_lv_nmos w={device.params['w']} l={device.params['l']} ng={device.params['ng']} m=1
+.control
+ac lin 1 1e6 1e6
+let farad = -imag(i(vgate)) / (2 * pi * 1e6)
+print farad
+.endc
+.end
+"""
+    return simulate(deck, run_dir, ["farad"])["farad"]
+
+
+def test_bias_capacitor_is_at_least_one_picofarad(tmp_path):
+    from lvdscells.schematic import read
+    device = read(CELL, "lvds_bias_1").devices["XM9"]
+    assert device.nodes[1] == "BIAS"
+    oxide = 3.9 * 8.854e-12 / TOX * device.um("w") * device.um("l") * 1e-12
+    strong = gate_capacitance(device, "tt", 1.2, tmp_path / "strong")
+    assert strong == pytest.approx(oxide, rel=0.25)
+    low = {corner: gate_capacitance(device, corner, LOWEST_BIAS, tmp_path / corner) for corner in spice.CORNERS}
+    print(f"XM9: {strong * 1e12:.2f} pF at 1.2 V against {oxide * 1e12:.2f} pF of oxide; at {LOWEST_BIAS} V "
+          + ", ".join(f"{corner} {farad * 1e12:.2f}" for corner, farad in low.items()))
+    assert all(farad > 1e-12 for farad in low.values()), low

@@ -8,7 +8,7 @@ The cell forces half of VDD across an rppd reference and hands the resulting cur
 the gate voltage of a unit device. Every consumer mirrors BIAS with the same lv nMOS unit (W 4 um,
 L 1 um), so its current is a device count times the unit current.
 
-- The divider XR1 to XR4 (four rppd of 0.5/24.8 um, about 55 kohm in all) makes HALF.
+- The divider XR1 to XR4 (four rppd of 0.5/24.8 um, about 52 kohm in all) makes HALF.
 - The OTA (input pair XM1/XM2, pMOS load XM4/XM5, tail XM3) drives PG so that SENSE follows HALF.
   XM6 then carries HALF over the reference chain, and XM7, a copy of XM6, feeds that current into
   the diode XM8, whose gate and drain are BIAS.
@@ -17,13 +17,14 @@ L 1 um), so its current is a device count times the unit current.
   so a higher code gives a higher current. The switch widths (4, 8 and 16 um) scale inversely with
   their segments, which keeps each switch's on-resistance the same share of its segment.
 - XM13 lifts KICK whenever BIAS is low, and XM15 then draws PG down until current flows. Once BIAS
-  is up, XM14 holds KICK near VSS and the start-up path carries about 1 uA.
+  is up, XM14 holds KICK near VSS and the start-up path carries only the current of XM13
+  (0.15/10 um).
 - XM16 (pMOS, 9.9/10 um) loads PG and sets the dominant pole of the reference loop. XM9 (nMOS,
   12/10 um) filters coupling into the track and raises its critical charge. It gives 1.14 to
   1.33 pF over the corners at 0.36 V of gate, under the lowest BIAS level, and 1.52 pF in strong
   inversion against 1.85 pF of oxide (``pytest -s tests/test_bias_loop.py``).
 
-The OTA's tail is a fifth of a unit (XM3, 1/1 um) on BIAS itself, so the OTA has no current before
+The OTA's tail is a quarter of a unit (XM3, 1/1 um, 5 uA) on BIAS itself, so the OTA has no current before
 the reference does, which is the state the start-up path leaves. The load pMOS run at the current
 density of XM6 (1/2 um at 2.5 uA against 8/2 um at 20 uA), so PG sits at the load's level when the
 inputs balance and the loop has no systematic offset.
@@ -55,11 +56,11 @@ operating point or a value that is not a number voids the run. ``bias.trim_in_ra
 it at every corner, so a die that the trim cannot reach is never hidden behind an end code.
 
 The unit current is measured on a copy of the unit whose drain follows BIAS, so it is the current
-of the diode itself. A copy with its drain at VDD/2 carries about 8 % more at tt, which is a property
-of the consumer's mirror and not of this cell.
+of the diode itself. A consumer whose drain sits higher carries more, because a 1 um unit still
+has drain conductance, and that share belongs to the consumer's mirror and not to this cell.
 
-The table gives the chain resistance by hand (260 ohm per square and 35 ohm um at each head, no
-switch resistance) and the unit current at 1.2 V and 25 C on the schematic at tt, from
+The table gives the chain resistance from 260 ohm per square and 35 ohm um at each head, without
+the switch resistance, and the unit current at 1.2 V and 25 C on the schematic at tt, from
 ``signoff sim signoff/lvds.toml bias --schematic``.
 
 ====  ==============  ==================  =============
@@ -77,9 +78,9 @@ code  segments in     chain, hand (kohm)  unit at tt (uA)
 
 A step is 4.1 to 5.5 % of the unit current (the step in resistance is constant, so it grows as the
 chain shortens), and the chosen code leaves at most 2.8 % at the trim point. The slow resistor corner (wcs) needs code 6 and the fast one (bcs) code 2, which leaves
-about one code of range beyond each. ``tests/test_bias_bench.py`` compares the code 0 current with
-the hand value of 16.43 uA (within 10 %, and 2.6 % apart because the kit's model widens each
-resistor by 12 nm) and the span from code 0
+one code of range above the first and two below the second. ``tests/test_bias_bench.py`` compares the code 0 current with
+the hand value of 16.43 uA (within 10 %, and 2.6 % apart, mostly because the kit's model widens
+each resistor by 12 nm) and the span from code 0
 to code 7 with the segment ratio (within 5 %).
 
 Swing budget
@@ -177,8 +178,8 @@ sf_cold   4     -0.48            18.01      60.93      267         117
 ========  ====  ===============  =========  =========  ==========  ==========
 
 Every row passes. The unit and supply currents lie within 0.6 % of the schematic figures
-(``signoff sim signoff/lvds.toml bias --schematic``), the start-up times within 21 % (fs: 233
-against 192 ns), and the wiring of the cell adds 109 fF in all (pex). On the extracted termination the same run reads 104.5, 111.5
+(``signoff sim signoff/lvds.toml bias --schematic``), the start-up times within 22 % (fs: 233
+against 191 ns), and the wiring of the cell adds 109 fF in all (pex). On the extracted termination the same run reads 104.5, 111.5
 and 97.8 ohm at tt, ss and ff, about 4.5 ohm above the schematic, which moves the
 lvds_term_100 column of the swing budget up by about 4 % (312 to 414 mV at those corners), still
 inside 250 to 450 mV.

@@ -124,6 +124,30 @@ class Block:
     def drop(self, router, net: str, head: Rect):
         router.wire(net, "metal1", Rect(head.x1, tpl.VSS_RAIL.high - 100, head.x2, head.y1 + 10))
 
+    def wire(self, inst: dict, router, rail) -> list:
+        """Straps, VSS drops and exits of every joint; returns the (net, x, y) taps to route on."""
+        self.known(inst, router)
+        taps = []
+        for joint in self.joints:
+            heads = [self.heads(inst, index)[end] for index, end in joint.heads]
+            if len(heads) == 2:
+                self.strap(router, joint.net, heads)
+            if joint.exit == "drop":
+                self.drop(router, joint.net, heads[0])
+            elif joint.exit:
+                x, y = self.leave(router, joint, heads)
+                if joint.exit == "rail":
+                    rail(joint.net, x, y)
+                else:
+                    taps.append((joint.net, x, y))
+        return taps
+
+    def strap(self, router, net: str, heads: list):
+        raise NotImplementedError
+
+    def leave(self, router, joint: Joint, heads: list) -> tuple:
+        raise NotImplementedError
+
 
 class Stack(Block):
     """Horizontal resistors in rows, the first at the bottom; nets leave at the right end on their own Metal2 columns."""
@@ -163,27 +187,19 @@ class Stack(Block):
     def heads(self, inst: dict, index: int) -> list:
         return sorted(inst[self.names[index]].shapes("metal1"), key=lambda r: r.x1)
 
-    def wire(self, inst: dict, router, rail) -> list:
-        self.known(inst, router)
-        taps = []
-        for joint in self.joints:
-            heads = [self.heads(inst, index)[end] for index, end in joint.heads]
-            if len(heads) == 2:
-                low, high = sorted(heads, key=lambda r: r.y1)
-                router.wire(joint.net, "metal1", Rect(low.x1, low.y1, low.x2, high.y2))
-                y = (low.y2 + high.y1) // 2
-            else:
-                y = heads[0].cy
-            if joint.exit == "drop":
-                self.drop(router, joint.net, heads[0])
-            elif joint.exit:
-                x = self.column_x(joint.column)
-                router.wire(joint.net, "metal1", Rect(heads[0].x1, y - STUB // 2, x + STUB // 2, y + STUB // 2))
-                if joint.exit == "rail":
-                    rail(joint.net, x, y)
-                else:
-                    taps.append((joint.net, x, y))
-        return taps
+    def strap(self, router, net: str, heads: list):
+        low, high = sorted(heads, key=lambda r: r.y1)
+        router.wire(net, "metal1", Rect(low.x1, low.y1, low.x2, high.y2))
+
+    def leave(self, router, joint: Joint, heads: list) -> tuple:
+        if len(heads) == 2:
+            low, high = sorted(heads, key=lambda r: r.y1)
+            y = (low.y2 + high.y1) // 2
+        else:
+            y = heads[0].cy
+        x = self.column_x(joint.column)
+        router.wire(joint.net, "metal1", Rect(heads[0].x1, y - STUB // 2, x + STUB // 2, y + STUB // 2))
+        return x, y
 
 
 class Line(Block):
@@ -230,26 +246,14 @@ class Line(Block):
     def heads(self, inst: dict, index: int) -> list:
         return sorted(inst[self.names[index]].shapes("metal1"), key=lambda r: r.y1)
 
-    def wire(self, inst: dict, router, rail) -> list:
-        self.known(inst, router)
-        taps = []
-        for joint in self.joints:
-            heads = [self.heads(inst, index)[end] for index, end in joint.heads]
-            if len(heads) == 2:
-                left, right = sorted(heads, key=lambda r: r.x1)
-                router.wire(joint.net, "metal1", Rect(left.x1, left.y1, right.x2, right.y2))
-            if joint.exit == "drop":
-                self.drop(router, joint.net, heads[0])
-                continue
-            if not joint.exit:
-                continue
-            x, y = self.gap_x(joint.column), heads[0].cy
-            if len(heads) == 1:
-                head = heads[0]
-                router.wire(joint.net, "metal1", Rect(min(head.x1, x - STUB // 2), y - STUB // 2,
-                                                      max(head.x2, x + STUB // 2), y + STUB // 2))
-            if joint.exit == "rail":
-                rail(joint.net, x, y)
-            else:
-                taps.append((joint.net, x, y))
-        return taps
+    def strap(self, router, net: str, heads: list):
+        left, right = sorted(heads, key=lambda r: r.x1)
+        router.wire(net, "metal1", Rect(left.x1, left.y1, right.x2, right.y2))
+
+    def leave(self, router, joint: Joint, heads: list) -> tuple:
+        x, y = self.gap_x(joint.column), heads[0].cy
+        if len(heads) == 1:
+            head = heads[0]
+            router.wire(joint.net, "metal1", Rect(min(head.x1, x - STUB // 2), y - STUB // 2,
+                                                  max(head.x2, x + STUB // 2), y + STUB // 2))
+        return x, y

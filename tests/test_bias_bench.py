@@ -36,15 +36,21 @@ def linear(first, step):
     return f"{first} * (1 + {step} * v(code)) * v(VDD) / {TRIM_VDD}"
 
 
-def bench_figures(tmp_path, cell, corner="tt", name="run"):
-    """Figures of one bias bench run as bias.NAME, read from the ngspice log."""
-    title, body = bias_deck().split("\n", 1)
-    deck = f"{title}\n{spice.header(spice.CORNERS[corner])}{cell}\n{body}"
-    run_dir = tmp_path / name
+def simulate(deck: str, run_dir, names) -> dict:
+    """Run a deck and read its "name = value" lines; a missing name or a garbled value fails."""
     spice.run(deck, run_dir)
     log = (run_dir / "ngspice.log").read_text()
-    named = "\n".join(f"bias.{match.group(0)}" for match in FIGURE.finditer(log))
-    return spice.parse_figures(named, FIGURES)
+    named = "\n".join(f"run.{match.group(0)}" for match in FIGURE.finditer(log))
+    figures = spice.parse_figures(named, [f"run.{name}" for name in names])
+    return {name.removeprefix("run."): value for name, value in figures.items()}
+
+
+def bench_figures(tmp_path, cell, corner="tt", name="run"):
+    """Figures of one bias bench run as bias.NAME."""
+    title, body = bias_deck().split("\n", 1)
+    deck = f"{title}\n{spice.header(spice.CORNERS[corner])}{cell}\n{body}"
+    figures = simulate(deck, tmp_path / name, [figure.removeprefix("bias.") for figure in FIGURES])
+    return {f"bias.{figure}": value for figure, value in figures.items()}
 
 
 def candidates(figures):

@@ -5,12 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lvdscells import spice
-from test_bias_bench import CELL, bench_figures
+from test_bias_bench import CELL, bench_figures, simulate
 
 CASES = spice.ROOT / "tests" / "cases" / "bias_candidates"
 PHASE_MARGIN_MIN = 60
 WORKERS = 4
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
 
 def broken_loop(schematic: str) -> str:
@@ -24,15 +23,6 @@ def broken_loop(schematic: str) -> str:
 
 LOAD = "xrow vdd bias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=199\n"
 TRIM = "vdd 0 0"  # code 4
-
-
-def simulate(deck: str, run_dir, names):
-    spice.run(deck, run_dir)
-    found = {name: float(value) for name, value in FIGURE.findall((run_dir / "ngspice.log").read_text())}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise spice.SpiceError(f"{run_dir}: no {', '.join(missing)}")
-    return found
 
 
 def phase_margin(schematic: str, corner: str, run_dir) -> float:

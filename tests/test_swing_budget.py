@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lvdscells import spice
-from test_bias_bench import CELL, bench_figures
+from test_bias_bench import CELL, bench_figures, simulate
 
 TERM = spice.ROOT / "cells" / "lvds_term_100.spice"
 TERM_BENCH = spice.ROOT / "benches" / "term.sp"
@@ -18,12 +18,7 @@ WORKERS = 4
 def term_ohm(corner, run_dir):
     title, body = TERM_BENCH.read_text().split("\n", 1)
     deck = f"{title}\n{spice.header(spice.CORNERS[corner])}.include {TERM}\n{body}"
-    spice.run(deck, run_dir)
-    for line in (run_dir / "ngspice.log").read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["rdiff_ohm", "="]:
-            return float(words[2])
-    raise spice.SpiceError(f"{run_dir}: no rdiff_ohm")
+    return simulate(deck, run_dir, ["rdiff_ohm"])["rdiff_ohm"]
 
 
 def budget(unit_ua, load_ohm):

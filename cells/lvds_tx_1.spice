@@ -79,7 +79,7 @@ XM52 RX RX VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 XM53 VCP PR VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 m=1
 XM54 VCP VCP VC1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XM55 VC1 VC1 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
-XM56 VSS VCP VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
+XM56 VSS VCP VSS VSS sg13_hv_nmos w=10u l=10u ng=2 m=1
 
 * VDDH CURRENT REFERENCE
 * The hv device with its gate on VDD keeps VDDH off the unit's drain. It needs no replica at 20 uA.
@@ -89,11 +89,18 @@ XM59 PX NREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * BIAS RE-REFERENCE
 * XM60 sits on the quiet rail with the bias cell. NREF and every unit above sit on the driver's
-* own VSS bus, so the loop current's drop on that bus does not enter the mirror.
-XM60 BM BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
-XM61 BM BM VDD VDD sg13_lv_pmos w=8u l=2u ng=2 m=1
-XM62 NREF BM VDD VDD sg13_lv_pmos w=8u l=2u ng=2 m=1
-XM63 NREF NREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
+* own VSS bus, so the loop current's drop on that bus does not enter the mirror. The cascode XM61
+* holds the drain of XM60 at the bias diode's own level. Left at the pMOS diode's level it carried
+* 10 % more than the bias diode at ff. XM66 leaks about 1 uA into VCB so the stack cannot rest off.
+XM60 BMC BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
+XM61 BM VCB BMC VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XM62 BM BM VDD VDD sg13_lv_pmos w=8u l=2u ng=2 m=1
+XM63 NREF BM VDD VDD sg13_lv_pmos w=8u l=2u ng=2 m=1
+XM64 NREF NREF VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
+XM65 VCB BM VDD VDD sg13_lv_pmos w=8u l=2u ng=2 m=1
+XM66 VCB VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
+XM67 VCB VCB VC2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XM68 VC2 VC2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * COMMON-MODE SENSE AND REFERENCE
 * REF is 11 of 29 equal segments, 0.3793 VDDH.
@@ -130,27 +137,27 @@ XR32 RB9 RB10 VSS rppd w=0.5u l=9.35u
 XR33 RB10 VSS VSS rppd w=0.5u l=9.35u
 
 * COMMON-MODE AMPLIFIER
-XM64 AM CMS AT VSS sg13_hv_nmos w=10u l=1u ng=2 m=1
-XM65 A REF AT VSS sg13_hv_nmos w=10u l=1u ng=2 m=1
-XM66 AM AM VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1 m=1
-XM67 A AM VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1 m=1
-XM68 AT NT VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1
-XM69 NT NT VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=4
-XM70 NT PR VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1 m=1
+XM69 AM CMS AT VSS sg13_hv_nmos w=10u l=1u ng=2 m=1
+XM70 A REF AT VSS sg13_hv_nmos w=10u l=1u ng=2 m=1
+XM71 AM AM VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1 m=1
+XM72 A AM VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1 m=1
+XM73 AT NT VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1
+XM74 NT NT VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=4
+XM75 NT PR VDDH VDDH sg13_hv_pmos w=2u l=1u ng=1 m=1
 
 * TRIM STEERING
 * 20 uA split between the trim diode and VDDH, so the trim branch never exceeds 30 units.
 * The source resistors set the steering's transconductance, which the loop's margin at small CT
 * capacitance needs.
-XM71 VDDH AM STA VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
-XM72 PT A STB VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+XM76 VDDH AM STA VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+XM77 PT A STB VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XR3 STA ST VSS rppd w=0.5u l=40u
 XR4 STB ST VSS rppd w=0.5u l=40u
-XM73 ST NT VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=8
-XM74 PT PT VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 m=1
-XM75 TRG PT VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 m=1
+XM78 ST NT VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=8
+XM79 PT PT VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 m=1
+XM80 TRG PT VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 m=1
 
 * LOOP COMPENSATION
-XM76 BOT A BOT VSS sg13_hv_nmos w=20u l=20u ng=1 m=1
+XM81 BOT A BOT VSS sg13_hv_nmos w=20u l=20u ng=4 m=1
 
 .ends

@@ -5,7 +5,8 @@ The plan had one review round before any design work, with findings DR-1 to DR-1
 review by reading (cases R2-1 to R2-5). Replacing the receiver's source followers changed the
 architecture, so that circuit had a third review of the same kind (RV findings). The regenerative
 receiver that replaced its push-pull drive had a fourth review (RV2 findings). A review of the
-bias cell and driver before they were built gave DR-12 to DR-16. The tables keep each
+bias cell and driver before they were built gave DR-12 to DR-16, and the driver's schematic had a
+review of its own (R3 findings). The tables keep each
 finding with its failing case, its severity, the fix taken here and the test or run that covers it. Where the covering part is not
 built yet, the column names the build step that adds it, and ``signoff/pending`` holds the open row.
 
@@ -100,9 +101,8 @@ First review
 Second review
 -------------
 
-These cases came from reading the plan and the specification. None of the parts they concern
-except the receiver is built, so their rules are recorded here for those parts, and each has a
-project row in ``signoff/pending``.
+These cases came from reading the plan and the specification. Each rule is recorded here for its
+part, and a case whose part is not built yet has a project row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,10 @@ project row in ``signoff/pending``.
        2.3 V on the lv sink devices, which tx.ishort_ma cannot see.
      - lvds_tx_1 puts an hv nMOS cascode above the fixed sink and the trim branch, biased to hold every
        lv drain under 1.32 V, and its bench reports that voltage with shorted and open pads.
-     - not built yet (``kit:cell:lvds_tx_1``)
+     - The ``tx`` bench reports tx.lv_vmax_mv for each pad shorted to VDDH or VSS and for both pads
+       open while D toggles. On the schematic the lv drains under the cascodes stay near 0.4 V, and
+       the figure is set by the lv logic on VDD (``tests/test_tx_schematic.py``, miss at ff only,
+       ``kit:miss:tx_lv_stress_ff``).
    * - R2-2
      - Slow nMOS is only simulated hot, while the level shifter is weakest cold, at sf, -40 C and
        VDDH 3.465 V.
@@ -125,7 +128,9 @@ project row in ``signoff/pending``.
        The level shifter is sized at sf, -40 C, VDD 1.08 V and VDDH 3.465 V.
      - The locked corners ss_cold and sf_cold now hold every receiver row, and the project row
        rx_delay_cold runs the delay at ss and -40 C. The ``bias`` bench holds every bias row at all
-       seven corners. The driver bench is not built yet (``kit:bench:cold_slow_corners``).
+       seven corners. The driver's sweep runs every tx row at all seven corners, ss_cold and
+       sf_cold included, and ``tests/test_tx_ratio.py`` holds the level shifter's ratio margin at
+       every corner and VDDH (977 mV or more).
    * - R2-3
      - A hit on the common-mode loop can push the output common mode out of the receiver's range for
        several bits without a sign change, so it never counts as an upset.
@@ -136,8 +141,9 @@ project row in ``signoff/pending``.
      - With the termination on another die, opposite rppd corners give 457 or 243 mV of swing.
      - The bias reference resistor becomes trimmable, and tx.vod_mv is also run with driver and
        termination at opposite rppd corners.
-     - The trim is built (lvds_bias_1, DR-12). The run at opposite rppd corners waits for the
-       driver (``kit:bench:tx_far_termination``).
+     - The trim is built (lvds_bias_1, DR-12). ``test_swing_into_a_termination_at_the_opposite_corner``
+       in ``tests/test_tx_schematic.py`` runs the driver at ss and ff into the schematic termination's
+       resistance at the other rppd corner.
    * - R2-5
      - Receiver delay and rate are only specified at 200 mV input, so a bench at VCM 1.25 V passes
        while VCM 1.0 V at ss starves the tail.
@@ -150,8 +156,9 @@ Review of the bias cell and driver
 ----------------------------------
 
 One reviewer with no part in the plan worked these cases before the bias cell and the driver were
-built. The driver's rows stay open in ``signoff/pending`` until lvds_tx_1 exists (build order
-step 2).
+built. The driver's schematic now covers them in the sweep of ``tests/test_tx_schematic.py``
+(seven corners, VDDH 3.135, 3.3 and 3.465 V). The same rows on the extracted layout wait for the
+driver's layout (``lvds:spec:tx_*``).
 
 .. list-table::
    :header-rows: 1
@@ -172,28 +179,36 @@ step 2).
      - Rows bias_current (all seven corners) and the project row bias_trim_range on the extracted
        layout in ``signoff run``; ``tests/test_bias_bench.py`` (the search, its ends and broken
        candidates); ``tests/test_swing_budget.py`` (281 to 426 mV into 100 ohm from the
-       schematics). tx_swing_external waits for the driver.
+       schematics); tx_swing_external on the driver's schematic in ``tests/test_tx_schematic.py``
+       (294 to 399 mV).
    * - DR-13
      - Sink cascodes with gates near 1.0 V starve the lv units at ss_cold (2.67 mA from 175 units
        under 1000 um), so the loop saturates and the common mode rises.
      - serious
-     - Cascode gates from a VDDH-fed replica in lvds_tx_1.
-     - tx_common_mode and tx_swing at ss_cold and tx_low_voltage_stress, when the driver exists
-       (``kit:cell:lvds_tx_1``).
+     - Cascode gates from a VDDH-fed replica in lvds_tx_1 (XM50 to XM52). Every lv drain under a
+       cascode sits near the unit's Vgs.
+     - tx_common_mode and tx_swing at ss_cold, and tx_low_voltage_stress at every corner, in
+       ``tests/test_tx_schematic.py``. tx_low_voltage_stress misses at ff only, where VDD itself is
+       1.32 V (``kit:miss:tx_lv_stress_ff``).
    * - DR-14
      - The driver's 3.5 mA return lifts its units 13 to 24 mV above the bias cell's VSS, an 11 to
        25 % mirror error and 239 mV at ss_cold.
      - serious
-     - The driver re-references BIAS onto its own VSS and VDDH buses.
-     - tx_swing and tx_swing_external on the rc-extracted layout, when the driver exists. Every cell
-       is now extracted with ``parasitics = "rc"``.
+     - The driver re-references BIAS onto its own VSS and VDDH buses (XM60 to XM68). The BIAS unit
+       XM60 sits under an lv cascode, because at the pMOS diode's drain voltage it ran 10 % high at
+       ff (``tests/test_tx_candidates.py``).
+     - tx_swing and tx_swing_external on the schematic in ``tests/test_tx_schematic.py``. The
+       rc-extracted layout, where the bus drop exists, comes with the layout (issue 9).
    * - DR-15
      - 100 pF on the termination's CT moves the common-mode pole to 0.22 MHz and leaves about 10
        degrees of phase margin.
      - moderate
      - The datasheet states the largest CT capacitance (at least 20 pF), and the loop is
        compensated for it.
-     - A driver bench run with that capacitor, when the driver exists.
+     - The datasheet states 20 pF. The ``tx_loop`` bench steps 20 uA into CT with 20 pF on it and
+       reads 0 % overshoot at every corner, and ``tests/test_tx_loop.py`` opens the loop at the
+       amplifier's input for 93.7 degrees or more at 20 pF, 77.1 at 40 pF and 122 with nothing on
+       CT.
    * - DR-16
      - With a pad shorted to VDDH at ff the sink draws 4.68 mA, over the 4.3 mA sizing of the
        driver's path and the termination's heads.
@@ -201,10 +216,77 @@ step 2).
      - Every path sized for 4.7 mA: 16 contacts a termination head, 12 cuts a via level, PAD nets
        of at least 2.4 um.
      - ``tests/test_contacts.py`` holds the built termination to 16 contacts a head at 4.7 mA.
-       tx_short_circuit at ff and the PAD net test wait for the driver and the block.
+       ``tests/test_tx_schematic.py`` holds every short of the driver's schematic under 4.7 mA at
+       every corner and VDDH (4.41 mA at ff). The PAD net test waits for the block.
 
 The reviewer did not simulate the bias cell. Its start-up, loop stability and a forced high-current
 state were checked here on the schematic (``tests/test_bias_loop.py``, doc/bias.rst).
+
+Review of the driver's schematic
+--------------------------------
+
+The driver departs from the reviewed plan in its level shifters (lv input devices under hv cascodes
+in place of hv pull-downs driven from 1.2 V), its common-mode loop (a two-stage amplifier that steers
+a bounded current into the trim branch, compensated by a Miller capacitor to BOT) and its BIAS
+re-reference. One reviewer with no part in the driver broke the schematic at commit ae69187 before
+the rest of this work, by reading, hand calculation and single-stage ngspice runs, and stopped at five
+faults. The later cascode on XM60 and the nodesets of the benches were made while the review ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - tx_low_voltage_stress at ff and VDDH 3.465 V: DD reaches 1387 mV and DB 1359 mV against
+       1320 mV, because VDD itself is 1.32 V there and the input buffer's outputs overshoot their
+       rails. The lv devices that face VDDH stay at 980 mV or less.
+     - serious
+     - None in the circuit: no sizing holds a VDD-side inverter under VDD at ff. The row's limit
+       equals the supply at ff, and the case is listed.
+     - ``test_row[tx_low_voltage_stress-ff]`` in ``tests/test_tx_schematic.py``, a listed miss, and
+       ``kit:miss:tx_lv_stress_ff`` in ``signoff/pending``.
+   * - R3-2
+     - VDDH current at 800 Mb/s is 5.42 mA at tt and 6.46 mA at ff (before the XM60 cascode),
+       against the 5.0 mA of tx_supply, which the bench reads with D static.
+     - moderate
+     - The ``tx`` bench also prints tx.ivddh_800_ma, the average while D runs the pattern at
+       800 Mb/s. Which figure tx_supply binds is the specification's to say. The layout sizes the
+       VDDH and VSS pins for 7 mA.
+     - tx.ivddh_800_ma in the ``tx`` bench; ``kit:review:R3-2`` in ``signoff/pending``.
+   * - R3-3
+     - With VDD and VDDH at 0 V and both pads held on a live link, the 40 kohm of sense resistors
+       carry 11.6 uA (tt) to 13.0 uA (ff) at 454 mV between the pads, against the 10 uA of
+       tx_cold_spare. The bench holds one pad with the other open and cannot see it.
+     - moderate
+     - Not made yet: an hv switch with its gate on VDDH in each sense arm, or larger sense
+       resistors with the loop margin rerun, and a cold-spare case that holds both pads.
+     - ``kit:review:R3-3`` in ``signoff/pending``.
+   * - R3-4
+     - A full-supply 50 ps edge through 2 fF moves ST, STA and STB by 18 to 22 % and AT by 13.5 %,
+       against the 10 % of tx_coupling.
+     - moderate
+     - Not made yet: about 30 fF to VSS on those nodes, then the loop margin again.
+     - The ``tx_hazards`` bench of build step 6; ``kit:review:R3-4`` in ``signoff/pending``.
+   * - R3-5
+     - XM81 (20/20 um, one finger) and XM56 (10/10 um) do not fit the 6.92 um that the placer leaves
+       for an hv nMOS.
+     - minor
+     - Both split into fingers of at most 5 um (ng=4 and ng=2), with the same gate area.
+     - The layout of issue 9.
+
+Checked and found sound by the reviewer: the operating points at every corner and at VDDH 3.135 and
+3.465 V, the loop's margin (124 to 139 degrees with CT open and 55.6 to 65.5 with 100 pF), the
+common mode under data, 200 mismatch samples at tt (VOS 1241 to 1263 mV, 4.0 to 4.9 sigma of trim
+headroom), the lv devices that face VDDH in every stress case and in either power-up order (at most
+999 mV, with a thin margin when an unplugged line kicks CASG), the critical charge of the loop and
+bias nodes (43 fC or more), recovery after a released short (765 ns) and the short-circuit current
+after the XM60 cascode (4.42 mA at ff). The reviewer did not check extracted netlists, delay, rate or
+the ratio margin with own decks, start-up with 100 pF on CT, charge sharing or ESD.
 
 Third review: the changed receiver
 ----------------------------------

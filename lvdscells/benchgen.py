@@ -334,9 +334,10 @@ CANDIDATE_MIN = 1e-6  # a candidate outside these is a broken simulation or a ce
 CANDIDATE_MAX = 1e-3
 
 
-def trim_search_lines() -> list:
+def trim_search_lines(quiet=()) -> list:
     """ngspice lines of the tester's trim search on the copy unit ecopy. They print the trim figures and
-    leave the chosen code in $code."""
+    leave the chosen code in $code. quiet holds alters that each search point applies after its reset,
+    such as switching off a consumer whose operating point does not bear on the search."""
     lines = [
         f"* TRIM SEARCH: EVERY CODE AT {TRIM_VDD:g} V AND {TRIM_TEMP} C IN THE CORNER'S OWN PROCESS AND RESISTORS",
         "* Each result is carried into the store plot as text, so a failed operating point leaves",
@@ -351,6 +352,7 @@ def trim_search_lines() -> list:
             "reset",
             f"option temp={TRIM_TEMP}",
             f"alter vvdd dc={TRIM_VDD:g}",
+            *quiet,
             "op",
             "let unit = -i(ecopy)",
             'set value = "$&unit"',

@@ -107,7 +107,8 @@ def header(corner, mismatch=False):
 
 # RUNNER
 
-def parse_figures(text, expected=()):
+def figure_values(text, expected=()):
+    """{name: [value, ...]} of every "name = value" line, in order, for benches that print a name more than once."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -120,11 +121,15 @@ def parse_figures(text, expected=()):
             raise SpiceError(f"cannot parse figure line: {line.strip()!r}") from None
         if not math.isfinite(number):
             raise SpiceError(f"figure {name} is not finite: {line.strip()!r}")
-        figures[name] = number
+        figures.setdefault(name, []).append(number)
     missing = [name for name in expected if name not in figures]
     if missing:
         raise SpiceError(f"figures missing from ngspice output: {', '.join(missing)}")
     return figures
+
+
+def parse_figures(text, expected=()):
+    return {name: values[-1] for name, values in figure_values(text, expected).items()}
 
 
 def run(deck, run_dir, expected=(), timeout=600):

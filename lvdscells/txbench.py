@@ -1,3 +1,4 @@
+import math
 from itertools import combinations
 from pathlib import Path
 
@@ -41,14 +42,42 @@ STARTUP_VOS_BAND = 0.025  # volt
 
 # NETLIST PIECES
 
+CONVERGENCE = [
+    "* The level shifters and the common-mode loop hold nodes whose only DC path is leakage, where",
+    "* the operating point failed at ff and sf_cold. A 1 Tohm shunt on every node lets it converge",
+    "* and moves no figure by more than picoamperes.",
+    ".options rshunt=1e12",
+]
+
+def nodeset(name: str, low: bool = False) -> str:
+    """Starting guesses for the common-mode loop of instance x<name>, and with low for the logic in its
+    state with D low. Without them gmin and source stepping failed at ss_cold and sf_cold, and ngspice's
+    transient fallback stopped in a state with the common mode near 0.9 V."""
+    guesses = {"cms": "0.379*vddh", "a": "vddh-1.1", "am": "vddh-1.1", "top": "0.379*vddh+0.35",
+               "bot": "0.379*vddh-0.3", "pt": "vddh-1.1", "pg": "vddh-1.2", "pr": "vddh-1.2",
+               "casg": "1.35", "vcp": "1.35", "nref": "0.42", "trg": "0.45"}
+    if low:
+        guesses.update({"db": "vdd", "dd": "0", "l1a": "vddh", "l1b": "0", "l2a": "0", "l2b": "vddh",
+                        "h1": "0", "h2": "vddh", "j1": "vddh", "j4": "vddh", "j2": "0", "j3": "0",
+                        "g1": "0", "g4": "0", "g2": "vddh", "g3": "vddh"})
+    return ".nodeset " + " ".join(f"v(x{name}.{net})={{{value}}}" for net, value in guesses.items())
+
+
 def instance(name: str, nets: dict) -> str:
     return f"x{name} " + " ".join(nets[port] for port in PORTS) + " lvds_tx_1"
+
+
+# The driver has a VDD source of its own, so that the trim search can run with the driver switched off.
+# Its operating point has no bearing on the bias cell's, and with it powered the search's operating
+# points at 1.2 V and 25 C needed ngspice's transient fallback.
+QUIET = ["alter vvddh dc=0", "alter vdrv dc=0"]
 
 
 def supplies_and_bias() -> list:
     return [
         "* SUPPLIES, BIAS CELL AND ITS TRIM",
         "vvdd vdd 0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
         "vvddh vddh 0 {vddh}",
         "etrim0 trim0 0 vdd 0 {bit0}",
         "etrim1 trim1 0 vdd 0 {bit1}",
@@ -71,17 +100,11 @@ def trim_params() -> list:
 
 def powered(name: str, d: str, padp: str, padn: str, vddh: str = "vddh") -> str:
     return instance(name, {"D": d, "PADP": padp, "PADN": padn, "BIAS": "bias", "VDDH": vddh,
-                           "VDD": "vdd", "VSS": "0"})
+                           "VDD": "vdrv", "VSS": "0"})
 
 
 def termination(name: str, p: str, n: str, ct: str, vdd: str = "vdd") -> str:
     return f"xt{name} {p} {n} {ct} bias {vdd} 0 lvds_term_100"
-
-
-def pattern_source(net: str = "d") -> tuple:
-    points, segments = benchgen.pattern_points(0.5)
-    wave = " ".join(f"{time:.6g} {{vdd*{level + 0.5:g}}}" for time, level in points)
-    return f"v{net} {net} 0 pwl({wave})", segments
 
 
 def lv_pairs(cell=CELL) -> list:
@@ -108,74 +131,125 @@ def probe(prefix: str, net: str, nets: dict) -> str:
 
 
 # DATASHEET BENCH
-# One driver with its loads behind resistor switches, so every static case is an alter and an
-# operating point. With each case as its own instance the deck held twenty drivers and a single
-# operating point took 90 s.
-ON = "1m"
-OFF = "1e12"
+# One driver with its loads behind switches that a case index selects. The static cases are one DC
+# sweep of the index, so each starts from the solution of the one before. Separate operating points
+# after alters failed at ss_cold and sf_cold, and ngspice's transient fallback then stopped in wrong
+# states (a shorted pad carrying 0.05 mA). A transient starts from the first case and runs the rate
+# pattern, then each stress case while D toggles.
+ON = 100  # siemens
+OFF = 1e-9
 SWITCHES = {
-    "rsp": ("rp", "rpk"),  # channel, pad side of the package
-    "rsn": ("rn", "rnk"),
-    "rext": ("rp", "rn"),  # ideal load
-    "rpv": ("rp", "0"),  # shorts
-    "rnv": ("rn", "0"),
-    "rph": ("rp", "vddh"),
-    "rnh": ("rn", "vddh"),
-    "rpn": ("rp", "rn"),
-    "rhp": ("hold", "rp"),  # unpowered pads
-    "rhn": ("hold", "rn"),
+    "sp": ("rp", "rpk"),  # channel, pad side of the package
+    "sn": ("rn", "rnk"),
+    "ext": ("rp", "rn"),  # ideal load
+    "pv": ("rp", "0"),  # shorts
+    "nv": ("rn", "0"),
+    "ph": ("rp", "vddh"),
+    "nh": ("rn", "vddh"),
+    "pn": ("rp", "rn"),
+    "hp": ("hold", "rp"),  # unpowered pads
+    "hn": ("hold", "rn"),
 }
-SHORT_SWITCHES = {
-    "padp_vss": ("rpv", "v(rp)"),
-    "padn_vss": ("rnv", "v(rn)"),
-    "padp_vddh": ("rph", "(v(vddh) - v(rp))"),
-    "padn_vddh": ("rnh", "(v(vddh) - v(rn))"),
-    "pads": ("rpn", "(v(rp) - v(rn))"),
-}
-STRESS_SWITCHES = {
-    "padp_vddh": ["rph"],
-    "padn_vddh": ["rnh"],
-    "padp_vss": ["rpv"],
-    "padn_vss": ["rnv"],
-    "open": [],
-}
-STRESS_STOP = 32e-9  # three edges of D at 400 Mb/s
+CHANNEL = ["sp", "sn"]
+SHORTS = {"padp_vss": "pv", "padn_vss": "nv", "padp_vddh": "ph", "padn_vddh": "nh", "pads": "pn"}
+STRESS = {"padp_vddh": ["ph", *CHANNEL], "padn_vddh": ["nh", *CHANNEL], "padp_vss": ["pv", *CHANNEL],
+          "padn_vss": ["nv", *CHANNEL], "open": []}
+STRESS_WINDOW = 40e-9
+STRESS_TOGGLE = 5e-9  # D toggles every 5 ns in the stress windows
+MOVE = 5e-9  # the case index moves between cases in the transient over this time
 
 
-def switch(name: str, on: bool, external_load=EXTERNAL_LOAD) -> str:
-    value = f"{external_load:g}" if name == "rext" and on else (ON if on else OFF)
-    return f"alter {name} {value}"
+def cases():
+    """(name, D high, closed switches) of every case, static ones first, in the order of their index."""
+    table = [("low", False, CHANNEL), ("high", True, CHANNEL), ("ext_high", True, ["ext"]),
+             ("ext_low", False, ["ext"])]
+    for state, high in (("h", True), ("l", False)):
+        table += [(f"{state}_{case}", high, [switch]) for case, switch in SHORTS.items()]
+    table += [("hold_padp", False, ["hp"]), ("hold_padn", False, ["hn"]), ("pattern", None, CHANNEL)]
+    table += [(f"stress_{case}", None, closed) for case, closed in STRESS.items()]
+    return table
 
 
-def case_lines(closed: list, channel: bool = True, external_load=EXTERNAL_LOAD) -> list:
-    """Alters that close the named switches and open every other one; the channel stays on unless told."""
+def index_of(name):
+    return [case[0] for case in cases()].index(name)
+
+
+def table_function(values) -> str:
+    """pwl of v(case) through each index's value, linear between neighbouring indices."""
+    points = []
+    for index, value in enumerate(values):
+        points += [f"{index:g}", f"{value:g}"]
+    return f"pwl(v(case), {', '.join(points)})"
+
+
+def switch_lines(external_load=EXTERNAL_LOAD) -> list:
+    """Conductances between their nets, interpolated on a log scale while the index moves, so that a
+    switch closes over the whole move. A linear step stopped a transient with a timestep too small."""
     lines = []
-    for name in SWITCHES:
-        on = name in closed or (channel and name in ("rsp", "rsn"))
-        lines.append(switch(name, on, external_load))
+    for name, (a, b) in SWITCHES.items():
+        on = 1 / external_load if name == "ext" else ON
+        values = [math.log10(on if name in closed else OFF) for _, _, closed in cases()]
+        lines.append(f"bs{name} {a} {b} i = v({a}, {b}) * pow(10, {table_function(values)})")
     return lines
 
 
-def tx_deck(cell=CELL, external_load=EXTERNAL_LOAD) -> str:
-    pattern, segments = pattern_source()
-    stop = segments[-1][2]
-    outside = {"D": "d", "PADP": "rp", "PADN": "rn", "BIAS": "bias", "VDDH": "vddh", "VDD": "vdd", "VSS": "0"}
+def d_line() -> str:
+    """D from the table in the static cases and from the pattern in the transient ones."""
+    first_pattern = index_of("pattern")
+    levels = [1 if high else 0 for _, high, _ in cases()[:first_pattern]]
+    return f"bd d 0 v = v(case) > {first_pattern - 0.5:g} ? v(dpat) : {{vdd}} * {table_function(levels)}"
+
+
+def stress_windows(segments):
+    start = segments[-1][2]
+    return {case: (start + number * STRESS_WINDOW, start + (number + 1) * STRESS_WINDOW)
+            for number, case in enumerate(STRESS)}
+
+
+def transient_sources(segments):
+    """The pattern with toggles through the stress windows, and the case index over time."""
+    points, _ = benchgen.pattern_points(0.5)
+    windows = stress_windows(segments)
+    last = points[-1][0]
+    level = points[-1][1]
+    end = max(stop for _, stop in windows.values())
+    time = last + STRESS_TOGGLE
+    while time < end:
+        points += [(time, level), (time + benchgen.EDGE, -level)]
+        level = -level
+        time += STRESS_TOGGLE
+    wave = " ".join(f"{moment:.6g} {{vdd*{value + 0.5:g}}}" for moment, value in points)
+    pattern = index_of("pattern")
+    case_points = [(0, pattern)]
+    for number, (case, (begin, stop)) in enumerate(windows.items()):
+        previous = case_points[-1][1]
+        case_points += [(begin, previous), (begin + MOVE, index_of(f"stress_{case}"))]
+    case_wave = " ".join(f"{moment:.6g} {value}" for moment, value in case_points)
+    return [f"vdpat dpat 0 pwl({wave})", f"vcase case 0 dc 0 pwl({case_wave})"], end
+
+
+def tx_deck(cell=CELL, external_load=EXTERNAL_LOAD, until=None) -> str:
+    """The datasheet bench. until="levels" stops after the levels into lvds_term_100 (mismatch samples),
+    until="external" after those into the ideal load, until="shorts" after the short circuits."""
+    _, segments = benchgen.pattern_points(0.5)
+    sources, stop = transient_sources(segments)
+    outside = {"D": "d", "PADP": "rp", "PADN": "rn", "BIAS": "bias", "VDDH": "vddh", "VDD": "vdrv", "VSS": "0"}
+    last_static = {"levels": "high", "external": "ext_low", "shorts": f"l_{list(SHORTS)[-1]}"}.get(until, "l_pads")
     lines = [
         "* lvds_tx_1 datasheet bench (generated by python -m lvdscells.benchgen; do not edit)",
         *trim_params(),
-        "* The level shifters and the common-mode loop hold nodes whose only DC path is leakage, where",
-        "* the operating point failed at ff and sf_cold. A 1 Tohm shunt on every node lets it converge",
-        "* and moves no figure by more than picoamperes.",
-        ".options rshunt=1e12",
+        *CONVERGENCE,
         "",
         *supplies_and_bias(),
         "",
-        "* DRIVER, D FROM THE RATE PATTERN; ITS DC VALUE SETS THE STATIC CASES",
-        pattern.replace("vd d 0 pwl(", "vd d 0 dc 0 pwl("),
+        "* DRIVER; THE CASE INDEX SETS D AND THE SWITCHES",
+        *sources,
+        d_line(),
         "vhalf half 0 {vdd/2}",
         "edm dm 0 d half 1",
         "vivddh vddh vddh_dut 0",
         instance("dut", {**outside, "VDDH": "vddh_dut"}),
+        nodeset("dut", low=True),
         "",
         "* READ-OUT CHANNEL: PAD AND PACKAGE, 1 NS LINE, lvds_term_100 AT THE FAR END",
         f"crp rp 0 {CHANNEL_PAD_CAP}",
@@ -190,38 +264,29 @@ def tx_deck(cell=CELL, external_load=EXTERNAL_LOAD) -> str:
         "",
         "* LOAD, SHORT AND HOLD SWITCHES",
         "vhold hold 0 0",
-        *(f"{name} {a} {b} {ON if name in ('rsp', 'rsn') else OFF}" for name, (a, b) in SWITCHES.items()),
+        *switch_lines(external_load),
         "",
         ".control",
-        *benchgen.trim_search_lines(),
+        *benchgen.trim_search_lines(QUIET),
         "",
         "alterparam code = $code",
         "reset",
-        "op",
-        "let iref_ua = -1e6 * i(ecopy)",
+        f"dc vcase 0 {index_of(last_static)} 1",
+        "let iref_ua = -1e6 * i(ecopy)[0]",
         "print iref_ua",
-        "let supply = v(vdd)",
-        'set vdd = "$&supply"',
-        "let supply = v(vddh)",
-        'set vddh = "$&supply"',
         "",
         "* LEVELS INTO lvds_term_100 AT THE FAR END, D HIGH AND LOW",
-        "alter vd dc=$vdd",
-        "op",
-        "let vodh = v(rp) - v(rn)",
-        "let vosh = (v(rp) + v(rn)) / 2",
-        "let ivddh_ma = 1000 * i(vivddh)",
-        'set vodh = "$&vodh"',
-        'set vosh = "$&vosh"',
+    ]
+    high, low = index_of("high"), index_of("low")
+    lines += [
+        f"let vodh = v(rp)[{high}] - v(rn)[{high}]",
+        f"let vodl = v(rp)[{low}] - v(rn)[{low}]",
+        f"let vosh = (v(rp)[{high}] + v(rn)[{high}]) / 2",
+        f"let vosl = (v(rp)[{low}] + v(rn)[{low}]) / 2",
+        f"let ivddh_ma = 1000 * i(vivddh)[{high}]",
         "print ivddh_ma",
-        "alter vd dc=0",
-        "op",
-        "let vodl = v(rp) - v(rn)",
-        "let vosl = (v(rp) + v(rn)) / 2",
-        "let ivddh_ma = 1000 * i(vivddh)",
+        f"let ivddh_ma = 1000 * i(vivddh)[{low}]",
         "print ivddh_ma",
-        "let vodh = $vodh",
-        "let vosh = $vosh",
         "let vod_h_mv = 1000 * vodh",
         "let vod_l_mv = 1000 * vodl",
         "print vod_h_mv",
@@ -238,43 +303,46 @@ def tx_deck(cell=CELL, external_load=EXTERNAL_LOAD) -> str:
         "print dvod_mv",
         "let dvos_mv = 1000 * abs(vosh - vosl)",
         "print dvos_mv",
+    ]
+    if until == "levels":
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+    ext_high, ext_low = index_of("ext_high"), index_of("ext_low")
+    lines += [
         "",
         "* LEVELS INTO THE IDEAL LOAD",
-        *case_lines(["rext"], channel=False, external_load=external_load),
-        "alter vd dc=$vdd",
-        "op",
-        "let vod_ext_h_mv = 1000 * (v(rp) - v(rn))",
+        f"let vod_ext_h_mv = 1000 * (v(rp)[{ext_high}] - v(rn)[{ext_high}])",
         "print vod_ext_h_mv",
         "let vod_ext_mv = abs(vod_ext_h_mv)",
         "print vod_ext_mv",
-        "alter vd dc=0",
-        "op",
-        "let vod_ext_mv = 1000 * abs(v(rp) - v(rn))",
+        f"let vod_ext_mv = 1000 * abs(v(rp)[{ext_low}] - v(rn)[{ext_low}])",
         "print vod_ext_mv",
-        "",
-        "* SHORTS, DRIVER ALONE, D HIGH AND LOW",
     ]
-    for state, level in (("h", "$vdd"), ("l", "0")):
-        lines.append(f"alter vd dc={level}")
-        for case, (name, across) in SHORT_SWITCHES.items():
+    if until == "external":
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+    lines += ["", "* SHORTS, DRIVER ALONE, D HIGH AND LOW"]
+    for state in ("h", "l"):
+        for case, name in SHORTS.items():
+            a, b = (f"v({node})" if node != "0" else "0" for node in SWITCHES[name])
+            index = index_of(f"{state}_{case}")
             lines += [
-                *case_lines([name], channel=False),
-                "op",
-                f"let ishort_{state}_{case}_ma = 1000 * abs({across}) / {ON.replace('m', 'e-3')}",
+                f"let across = {a} - {b}",
+                f"let ishort_{state}_{case}_ma = 1000 * abs(across[{index}]) * {ON:g}",
                 f"print ishort_{state}_{case}_ma",
                 f"let ishort_ma = ishort_{state}_{case}_ma",
                 "print ishort_ma",
             ]
+    if until == "shorts":
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
     lines += [
         "",
         f"* COLD SPARE: VDD AND VDDH AT 0 V, ONE PAD HELD FROM 0 TO {PAD_HOLD_MAX:g} V, THE OTHER OPEN",
-        "alter vd dc=0",
         "alter vvdd dc=0",
+        "alter vdrv dc=0",
         "alter vvddh dc=0",
     ]
-    for pad, name in (("padp", "rhp"), ("padn", "rhn")):
+    for pad in ("padp", "padn"):
         lines += [
-            *case_lines([name], channel=False),
+            f"alter vcase dc={index_of('hold_' + pad)}",
             f"dc vhold 0 {PAD_HOLD_MAX:g} {PAD_HOLD_STEP:g}",
             f"let ioff_{pad}_ua = 1e6 * vecmax(abs(i(vhold)))",
             f"print ioff_{pad}_ua",
@@ -282,47 +350,56 @@ def tx_deck(cell=CELL, external_load=EXTERNAL_LOAD) -> str:
             "print ioff_ua",
         ]
     lines += [
-        "alter vvdd dc=$vdd",
-        "alter vvddh dc=$vddh",
         "",
-        "* LARGEST VOLTAGE ACROSS AN LV DEVICE WHILE D TOGGLES, A PAD SHORTED OR BOTH OPEN",
-    ]
-    for case, closed in STRESS_SWITCHES.items():
-        lines += [
-            *case_lines(closed, channel=case != "open"),
-            f"tran {STEP} {STRESS_STOP:g}",
-            *stress_lines(case, outside, cell),
-        ]
-    lines += [
+        "* RATE PATTERN, THEN A PAD SHORTED OR BOTH OPEN WHILE D TOGGLES",
+        "* A reset first: ngspice 45 reads freed memory in a transient that follows another analysis of a",
+        "* deck with a lossless line unless the circuit is loaded afresh.",
+        "alterparam code = $code",
+        "reset",
+        f"alter vcase dc={index_of('pattern')}",
+        *channel_lines(segments, stop),
         "",
-        *case_lines([]),
-        *channel_lines(segments),
-        ".endc",
-        ".end",
+        "* LARGEST VOLTAGE ACROSS AN LV DEVICE IN EACH STRESS WINDOW",
     ]
-    return "\n".join(lines) + "\n"
+    # Each window is read once the case index has finished its move, so the short of the case before is
+    # open again.
+    for case, (begin, end) in stress_windows(segments).items():
+        lines += stress_lines(case, begin + MOVE, end, outside, cell)
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def channel_lines(segments) -> list:
-    """Transient into the read-out channel: delay at the pads, then the rate from the far end."""
-    stop = segments[-1][2]
+def channel_lines(segments, stop) -> list:
+    """Transient into the read-out channel: delay at the pads, then the rate from the far end. The
+    delay is searched within the pattern only, since the stress windows after it cross zero too."""
+    pattern_end = segments[-1][2]
+    busy = next((start, end - benchgen.GAP) for rate, start, end, _ in segments if rate == 800)
     rate, start, end, bit = segments[0]
     one = start + benchgen.PATTERN.index("1") * bit
     ones_end = start + benchgen.PATTERN.index("11110") * bit + 4 * bit
     lines = [
         f"tran {STEP} {stop:.6g}",
+        "let reached = time[length(time) - 1]",
+        f"if reached < {stop * 0.999:.6g}",
+        "  echo Error: the transient stopped before its end",
+        "  quit 1",
+        "end",
         "let vodn = v(rp) - v(rn)",
         "let vodf = v(fp) - v(fn)",
         "",
         "* DELAY, D TO THE PADS' ZERO CROSSING ON THE FIRST ISOLATED BIT",
-        f"meas tran drise when v(dm)=0 rise=1 td={one - bit / 2:.6g}",
-        f"meas tran prise when vodn=0 rise=1 td={one - bit / 2:.6g}",
-        f"meas tran dfall when v(dm)=0 fall=1 td={one:.6g}",
-        f"meas tran pfall when vodn=0 fall=1 td={one:.6g}",
+        f"meas tran drise when v(dm)=0 rise=1 td={one - bit / 2:.6g} to={pattern_end:.6g}",
+        f"meas tran prise when vodn=0 rise=1 td={one - bit / 2:.6g} to={pattern_end:.6g}",
+        f"meas tran dfall when v(dm)=0 fall=1 td={one:.6g} to={pattern_end:.6g}",
+        f"meas tran pfall when vodn=0 fall=1 td={one:.6g} to={pattern_end:.6g}",
         "let tpd_ps = 1e12 * (prise - drise)",
         "print tpd_ps",
         "let tpd_ps = 1e12 * (pfall - dfall)",
         "print tpd_ps",
+        "",
+        "* VDDH CURRENT WHILE D RUNS THE PATTERN AT 800 MB/S, GATE CHARGE INCLUDED (REVIEW R3-2)",
+        f"meas tran ivddh_running avg i(vivddh) from={busy[0]:.6g} to={busy[1]:.6g}",
+        "let ivddh_800_ma = 1000 * ivddh_running",
+        "print ivddh_800_ma",
         "",
         "* RATE: ISOLATED BITS AT THE FAR END AGAINST THE SETTLED SWING OF THE FIRST SEGMENT",
         f"meas tran settled_low find vodf at={one:.6g}",
@@ -346,11 +423,11 @@ def channel_lines(segments) -> list:
     return lines + ["print rate_mbps"]
 
 
-def stress_lines(case: str, outside: dict, cell=CELL) -> list:
-    lines = ["let lvmax = 0"]
+def stress_lines(case: str, begin: float, end: float, outside: dict, cell=CELL) -> list:
+    lines = [f"let inside = (time ge {begin:.6g}) * (time le {end:.6g})", "let lvmax = 0"]
     for a, b in lv_pairs(cell):
         lines += [
-            f"let across = vecmax(abs({probe('dut', a, outside)} - {probe('dut', b, outside)}))",
+            f"let across = vecmax(inside * abs({probe('dut', a, outside)} - {probe('dut', b, outside)}))",
             "let lvmax = (lvmax + across + abs(lvmax - across)) / 2",
         ]
     return lines + [f"let lv_{case}_mv = 1000 * lvmax", f"print lv_{case}_mv",
@@ -365,12 +442,13 @@ def tx_loop_deck() -> str:
         "* lvds_tx_1 common-mode loop and start-up bench (generated by python -m lvdscells.benchgen; do not edit)",
         *trim_params(),
         f".param cct={CT_CAP}",
-        ".options rshunt=1e12",
+        *CONVERGENCE,
         "",
         *supplies_and_bias(),
         "",
         f"* COMMON-MODE STEP: {CM_STEP * 1e6:g} UA INTO CT, WITH THE STATED CT CAPACITANCE",
         powered("c", "vdd", "cp", "cn"),
+        nodeset("c"),
         termination("c", "cp", "cn", "cct"),
         f"ccp cp 0 {PAD_CAP}",
         f"ccn cn 0 {PAD_CAP}",
@@ -400,7 +478,7 @@ def tx_loop_deck() -> str:
     lines += [
         "",
         ".control",
-        *benchgen.trim_search_lines(),
+        *benchgen.trim_search_lines(QUIET),
         "",
         "alterparam code = $code",
         "reset",

@@ -142,3 +142,22 @@ def test_kit_root_without_the_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="no ihp-sg13g2"):
         spice.kit_root()
+
+
+# REPEATED FIGURES
+
+def test_repeated_figures_keep_every_value_in_order():
+    text = "tx.vod_mv = 363.7\nnoise\ntx.vod_mv = 361.2\ntx.tpd_ps = 600\n"
+    assert spice.figure_values(text) == {"tx.vod_mv": [363.7, 361.2], "tx.tpd_ps": [600.0]}
+    assert spice.parse_figures(text)["tx.vod_mv"] == 361.2
+
+
+def test_repeated_figures_missing_name_fails():
+    with pytest.raises(spice.SpiceError, match="tx.ioff_ua"):
+        spice.figure_values("tx.vod_mv = 1\n", ["tx.vod_mv", "tx.ioff_ua"])
+
+
+@pytest.mark.parametrize("line", ["tx.vod_mv = 3.6e-1.2", "tx.vod_mv = nan"])
+def test_repeated_figures_garbled_value_fails(line):
+    with pytest.raises(spice.SpiceError):
+        spice.figure_values(f"tx.vod_mv = 1\n{line}\n")

@@ -8,9 +8,10 @@ A small row-based LVDS cell kit for IHP SG13G2, meant for a read-out link that m
 |---|---|---|
 | lvds_bias_1 | current bias: an OTA forces VDD/2 across an rppd reference with a three-bit trim (TRIM0 to TRIM2) and drives the BIAS track as the gate of the 4/1 um unit device (doc/bias.rst) | layout, LEF, `bias` bench with the tester's trim search |
 | lvds_term_100 | differential termination, two 50 ohm rppd halves with a centre tap CT | layout, LEF, functional Verilog, `term` bench |
+| lvds_tx_1 | current-steering LVDS driver on VDDH 3.3 V: lv input buffer, two level shifters with cascoded lv pull-downs, an H-bridge of hv nMOS switches, a 3.5 mA hv pMOS source and a sink of BIAS units under replica-biased hv cascodes with a common-mode loop to 0.379 VDDH (doc/tx.rst) | schematic, `tx` and `tx_loop` benches, schematic sweep; layout next |
 | lvds_rx_1 | 1.2 V receiver: hv input pair with rppd loads and a fail-safe pair, a regenerative steering stage with cross-coupled loads, inverters driving the CVSL-style restore, and output inverters; Q high with equal inputs (doc/rx.rst) | layout, LEF, functional Verilog, `rx` bench, schematic sweep |
 
-The rest of the plan (driver, converter, tap, fill, decap, CPL buffer and the routed loop-back block) is listed in `signoff/pending` until it is built.
+The rest of the plan (converter, tap, fill, decap, CPL buffer and the routed loop-back block) is listed in `signoff/pending` until it is built.
 
 ## Using the cells
 
@@ -32,7 +33,7 @@ The times are those of `bash .ci/run` on a clean clone (708 s and 409 s, with 22
 
 Results land in `build/gds` and `build/lef` (the cells), `build/signoff/lvds/netlists` (the extracted netlists that signoff simulates) and `build/signoff/lvds/report.json` (the verdict, every figure and every check with its items). signoff empties `build/signoff/lvds` at the start of each run, and `signoff extract signoff/lvds.toml CELL` writes one netlist to `build/extracted`.
 
-Other targets: `make cells` builds the layouts only, and `make views` copies the LEF views from `build/lef` over the committed ones in `lef/` and rewrites the generated benches `benches/rx.sp` and `benches/bias.sp`, when a change is meant. `bash .ci/run` is what CI runs.
+Other targets: `make cells` builds the layouts only, and `make views` copies the LEF views from `build/lef` over the committed ones in `lef/` and rewrites the generated benches in `benches/` (`rx.sp`, `bias.sp`, `tx.sp`, `tx_loop.sp`), when a change is meant. The driver's benches are not in `signoff/lvds.toml` yet; `tests/test_tx_schematic.py` runs them on the schematics until the driver has a layout. `bash .ci/run` is what CI runs.
 
 signoff's `lock` check compares `signoff/lvds.limits.toml` with the shared lock in `../shared/lock`. A clone outside this workspace has no such folder beside it, so the check has nothing to compare and prints N/A with that reason, which does not fail the run.
 
@@ -53,9 +54,9 @@ The machine must provide these on `PATH`, with `PDK_ROOT` pointing at the kit fo
 | `block/` | OpenROAD Tcl of the routed loop-back block, which so far holds `row_power.tcl` (one abutted row of every cell, with `check_power_grid` on VDD, VSS and BIAS) |
 | `cells/` | schematics (`.spice`) and functional Verilog models |
 | `lef/` | committed LEF views, equal to the built ones (`[[rebuilt]]`) |
-| `benches/` | signoff benches; `rx.sp` and `bias.sp` are written by `python -m lvdscells.benchgen` |
+| `benches/` | signoff benches, all written by `python -m lvdscells.benchgen` (the driver's part is `lvdscells/txbench.py`) |
 | `signoff/` | `lvds.toml`, the locked `lvds.limits.toml` and `pending` |
-| `doc/` | template, bias, receiver and design review notes |
+| `doc/` | template, bias, driver, receiver and design review notes |
 | `tests/` | pytest, own inputs in `tests/cases`, fault patches in `tests/faults`, listed misses in `tests/misses.txt` |
 
 The locked limits are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here.

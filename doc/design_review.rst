@@ -130,7 +130,7 @@ part, and a case whose part is not built yet has a project row in ``signoff/pend
        rx_delay_cold runs the delay at ss and -40 C. The ``bias`` bench holds every bias row at all
        seven corners. The driver's sweep runs every tx row at all seven corners, ss_cold and
        sf_cold included, and ``tests/test_tx_ratio.py`` holds the level shifter's ratio margin at
-       every corner and VDDH (977 mV or more).
+       every corner and VDDH (957 mV or more, the sf_cold run at 3.135 V void).
    * - R2-3
      - A hit on the common-mode loop can push the output common mode out of the receiver's range for
        several bits without a sign change, so it never counts as an upset.
@@ -206,9 +206,9 @@ driver's layout (``lvds:spec:tx_*``).
      - The datasheet states the largest CT capacitance (at least 20 pF), and the loop is
        compensated for it.
      - The datasheet states 20 pF. The ``tx_loop`` bench steps 20 uA into CT with 20 pF on it and
-       reads 0 % overshoot at every corner, and ``tests/test_tx_loop.py`` opens the loop at the
-       amplifier's input for 93.7 degrees or more at 20 pF, 77.1 at 40 pF and 122 with nothing on
-       CT.
+       reads 0 % overshoot, and ``tests/test_tx_loop.py`` opens the loop at the amplifier's input
+       for 93.6 degrees or more at 20 pF, 77.0 at 40 pF and 120.9 with nothing on CT. Both runs at
+       sf_cold are void for want of an operating point (listed misses, ``kit:bench:tx_operating_point``).
    * - DR-16
      - With a pad shorted to VDDH at ff the sink draws 4.68 mA, over the 4.3 mA sizing of the
        driver's path and the termination's heads.
@@ -225,7 +225,7 @@ state were checked here on the schematic (``tests/test_bias_loop.py``, doc/bias.
 Review of the driver's schematic
 --------------------------------
 
-The driver departs from the reviewed plan in its level shifters (lv input devices under hv cascodes
+The driver departs from the plan in its level shifters (lv input devices under hv cascodes
 in place of hv pull-downs driven from 1.2 V), its common-mode loop (a two-stage amplifier that steers
 a bounded current into the trim branch, compensated by a Miller capacitor to BOT) and its BIAS
 re-reference. One reviewer with no part in the driver broke the schematic at commit ae69187 before

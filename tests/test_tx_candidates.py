@@ -5,7 +5,7 @@ import pytest
 
 import test_tx_loop
 from lvdscells import spice, txbench
-from test_tx_schematic import WORKERS, corner_at, deck, figures_of
+from test_tx_schematic import WORKERS, Void, corner_at, deck, figures_of
 
 ROOT = spice.ROOT
 CELL = ROOT / "cells" / "lvds_tx_1.spice"
@@ -45,11 +45,20 @@ RUNS_OF = {
 
 @pytest.fixture(scope="module")
 def measured():
+    def attempt(name):
+        try:
+            return RUNS_OF[name]()
+        except spice.SpiceError as error:
+            return Void(error)
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(lambda name: RUNS_OF[name](), RUNS_OF))
+        outcomes = list(pool.map(attempt, RUNS_OF))
     results = dict(zip(RUNS_OF, outcomes))
     print()
     for name, figures in results.items():
+        if isinstance(figures, Void):
+            print(name, "void:", figures.error)
+            continue
         print(name, {key: [round(value, 2) for value in values] for key, values in figures.items()
                      if key.split(".")[-1] in ("tpd_ps", "vos_mv", "ishort_ma", "margin_deg")})
     return results

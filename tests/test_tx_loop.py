@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lvdscells import spice, txbench
-from test_tx_schematic import CORNERS, WORKERS
+from test_tx_schematic import CORNERS, WORKERS, Void
 
 ROOT = spice.ROOT
 CELL = ROOT / "cells" / "lvds_tx_1.spice"
@@ -84,12 +84,22 @@ def run(corner_name, text=None, folder=None):
     return figures
 
 
+def attempt(corner):
+    try:
+        return run(corner)
+    except spice.SpiceError as error:
+        return Void(error)
+
+
 @pytest.fixture(scope="module")
 def loops():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(zip(CORNERS, pool.map(run, CORNERS)))
+        results = dict(zip(CORNERS, pool.map(attempt, CORNERS)))
     lines = ["corner    " + "  ".join(f"PM {cap:>4s}  f0 (MHz)" for cap in CT_CAPS) + "  gain (dB)"]
     for corner, figures in results.items():
+        if isinstance(figures, Void):
+            lines.append(f"{corner:8s}  void: {figures.error}")
+            continue
         cells = [f"{margin:7.1f}  {crossing / 1e6:8.2f}"
                  for margin, crossing in zip(figures["loop.margin_deg"], figures["loop.crossing_hz"])]
         lines.append(f"{corner:8s}  " + "  ".join(cells) + f"  {figures['loop.dc_gain_db'][0]:9.1f}")

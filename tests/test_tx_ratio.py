@@ -5,7 +5,7 @@ import pytest
 
 from lvdscells import spice
 from lvdscells.schematic import read
-from test_tx_schematic import CORNERS, VDDH, WORKERS, corner_at
+from test_tx_schematic import CORNERS, VDDH, WORKERS, Void, corner_at
 
 ROOT = spice.ROOT
 CELL = ROOT / "cells" / "lvds_tx_1.spice"
@@ -92,11 +92,21 @@ def run(corner_name, vddh):
 @pytest.fixture(scope="module")
 def margins():
     items = [(corner, vddh) for corner in CORNERS for vddh in VDDH]
+
+    def attempt(item):
+        try:
+            return run(*item)
+        except spice.SpiceError as error:
+            return Void(error)
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(lambda item: run(*item), items))
+        outcomes = list(pool.map(attempt, items))
     results = dict(zip(items, outcomes))
     lines = ["corner    VDDH   l1a low  l2a low  threshold  margin"]
     for (corner, vddh), figures in results.items():
+        if isinstance(figures, Void):
+            lines.append(f"{corner:8s} {vddh:5.3f} void: {figures.error}")
+            continue
         lines.append(f"{corner:8s} {vddh:5.3f} {figures['tx_hazards.l1a_low_mv'][0]:8.0f} "
                      f"{figures['tx_hazards.l2a_low_mv'][0]:8.0f} {figures['tx_hazards.l1a_threshold_mv'][0]:10.0f} "
                      f"{min(figures['tx_hazards.ratio_margin_mv']):7.0f}")

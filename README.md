@@ -27,9 +27,9 @@ On a fresh machine these two commands do all the set-up. Each creates the Python
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make signoff` | builds every cell into `build/` and runs `signoff run signoff/lvds.toml` | about 12 minutes |
-| `make test` | runs the project's own tests (pytest) | about 7 minutes |
+| `make test` | runs the project's own tests (pytest), the driver's schematic sweep included | about 16 minutes |
 
-The times are those of `bash .ci/run` on a clean clone (708 s and 409 s, with 22 s more for the venv); the whole CI run takes about 19 minutes. The last line of `make signoff` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed has a row in `signoff/pending`, and it exits 0, so CI stays green while parts of the kit are still missing. `SIGNOFF FAIL` exits 1.
+The times are those of `bash .ci/run` on a clean clone (708 s for signoff before the driver's sweep was added, which does not change it, and 960 s for the tests, with about 20 s more for the venv); the whole CI run takes about 29 minutes. The last line of `make signoff` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed has a row in `signoff/pending`, and it exits 0, so CI stays green while parts of the kit are still missing. `SIGNOFF FAIL` exits 1.
 
 Results land in `build/gds` and `build/lef` (the cells), `build/signoff/lvds/netlists` (the extracted netlists that signoff simulates) and `build/signoff/lvds/report.json` (the verdict, every figure and every check with its items). signoff empties `build/signoff/lvds` at the start of each run, and `signoff extract signoff/lvds.toml CELL` writes one netlist to `build/extracted`.
 

@@ -41,7 +41,9 @@ def deck(text, corner, mismatch=False, seed=None, driver=None):
     title, body = text.split("\n", 1)
     head = spice.header(corner, mismatch=mismatch)
     if seed is not None:
-        head += f".control\npre_set rndseed={seed}\n.endc\n"
+        # ngspice takes the seed of agauss from this option. pre_set rndseed left every run with
+        # other samples.
+        head += f".options seed={seed}\n"
     cells = "".join(f".include {path}\n" for path in [driver or CELLS[0], *CELLS[1:]])
     return f"{title}\n{head}{cells}{body}"
 

@@ -19,7 +19,7 @@ cells: $(PY)
 
 views: cells
 	cp build/lef/*.lef lef/
-	$(PY) -m lvdscells.benchgen --out benches
+	$(PY) -m lvdscells.benches --out benches
 
 lock:
 	signoff lock
@@ -27,8 +27,9 @@ lock:
 signoff: cells
 	signoff run $(CONFIG)
 
+# One pytest worker a core. Each test module stays on one worker, so its module fixtures run once.
 test: $(PY)
-	$(PY) -m pytest -q -p no:cacheprovider
+	$(PY) -m pytest -q -p no:cacheprovider -n auto --dist loadfile --no-loadscope-reorder --durations=20
 
 clean:
 	rm -rf build

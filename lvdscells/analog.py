@@ -39,12 +39,12 @@ class FloorplanError(RuntimeError):
 
 def device_cell(device: Device, vias: bool = True) -> DeviceCell:
     if device.model == "rppd":
-        return rppd(device.um("w"), device.um("l"), vias)
+        return rppd(device.length_um("w"), device.length_um("l"), vias)
     multiplier = int(device.params.get("m", 1))
     fingers = int(device.params.get("ng", 1)) * multiplier
-    width = device.um("w") * multiplier
+    width = device.length_um("w") * multiplier
     gate = "bottom" if device.model.endswith("pmos") else "top"
-    return mos(device.model, round(width / fingers, 3), device.um("l"), fingers, gate)
+    return mos(device.model, round(width / fingers, 3), device.length_um("l"), fingers, gate)
 
 
 def is_pmos(device: Device) -> bool:

@@ -16,7 +16,7 @@ class Device:
     model: str
     params: dict
 
-    def um(self, key: str) -> float:
+    def length_um(self, key: str) -> float:
         """A length parameter in um."""
         return round(self.params[key] * 1e6, 4)
 

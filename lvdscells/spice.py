@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,11 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lvds.limits.toml"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*(?:\.\w+)+)\s*=\s*(.*?)\s*$")
+PRINTED_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)(?:\s+\w+=.*)?$")  # print, and meas with its at= or with=
+FALLBACK = "Transient op started"
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*simulation interrupted)", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+# A thread that sets priority.nice runs its ngspice below the others, so that a pool of runs takes
+# the cores that single runs leave over.
+priority = threading.local()
 
 
 # CORNERS
@@ -128,6 +136,16 @@ def figure_values(text, expected=()):
     return figures
 
 
+def printed_figures(text, bench, expected=()):
+    """{bench.name: [value, ...]} of the "name = value" lines that print and meas write in a log."""
+    named = []
+    for line in text.splitlines():
+        match = PRINTED_LINE.match(line)
+        if match:
+            named.append(f"{bench}.{match.group(1)} = {match.group(2)}")
+    return figure_values("\n".join(named), [f"{bench}.{name}" for name in expected])
+
+
 def parse_figures(text, expected=()):
     return {name: values[-1] for name, values in figure_values(text, expected).items()}
 
@@ -142,14 +160,24 @@ def run(deck, run_dir, expected=(), timeout=600):
     deck_path = run_dir / "deck.sp"
     deck_path.write_text(deck)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(
-        [executable, "-b", deck_path.name],
-        cwd=run_dir,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=timeout,
-    )
+    command = [executable, "-b", deck_path.name]
+    nice = getattr(priority, "nice", 0)
+    if nice:
+        lower = shutil.which("nice")
+        if lower is None:
+            raise SpiceError("nice is not on PATH")
+        command = [lower, "-n", str(nice), *command]
+    try:
+        result = subprocess.run(
+            command,
+            cwd=run_dir,
+            env=environment,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice did not finish within {timeout} s in {run_dir}") from None
     (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
 
     if result.returncode != 0:
@@ -157,4 +185,10 @@ def run(deck, run_dir, expected=(), timeout=600):
     for line in (result.stdout + "\n" + result.stderr).splitlines():
         if ERROR_LINE.match(line):
             raise SpiceError(f"ngspice error in {run_dir}: {line.strip()}")
+
+    # ngspice falls back to a transient when gmin and source stepping fail, and that fallback
+    # stopped in wrong states (a shorted pad at 0.05 mA, a common mode near 0.9 V), so such a run
+    # is void whatever it printed.
+    if FALLBACK in result.stdout or FALLBACK in result.stderr:
+        raise SpiceError(f"an operating point needed ngspice's transient fallback in {run_dir}")
     return parse_figures(result.stdout, expected)

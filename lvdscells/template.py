@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-def um(value: float) -> int:
+def to_nm(value: float) -> int:
     """Convert micrometres to the template's integer nanometres on the 5 nm grid."""
     nm = round(value * 1000)
     if nm % 5:
@@ -24,35 +24,35 @@ class Band:
 
 # SITE
 SITE_NAME = "lvds_site"
-SITE_WIDTH = um(0.48)
-SITE_HEIGHT = um(15.12)
+SITE_WIDTH = to_nm(0.48)
+SITE_HEIGHT = to_nm(15.12)
 SITE_SYMMETRY = "Y"
 
 # ROUTING PITCHES OF THE KIT
-METAL1_PITCH = um(0.42)
-METAL2_PITCH = um(0.48)
-METAL3_PITCH = um(0.42)
-METAL5_PITCH = um(0.42)
+METAL1_PITCH = to_nm(0.42)
+METAL2_PITCH = to_nm(0.48)
+METAL3_PITCH = to_nm(0.42)
+METAL5_PITCH = to_nm(0.42)
 
 # RAILS
-RAIL_WIDTH = um(0.88)
+RAIL_WIDTH = to_nm(0.88)
 VSS_RAIL = Band(-RAIL_WIDTH // 2, RAIL_WIDTH // 2)
 VDD_RAIL = Band(SITE_HEIGHT - RAIL_WIDTH // 2, SITE_HEIGHT + RAIL_WIDTH // 2)
 
 # WELLS
-NWELL_BAND = Band(um(8.82), SITE_HEIGHT)
+NWELL_BAND = Band(to_nm(8.82), SITE_HEIGHT)
 
 # BIAS TRACK
-BIAS_WIDTH = um(0.60)
-BIAS_CENTRE = um(7.56)
+BIAS_WIDTH = to_nm(0.60)
+BIAS_CENTRE = to_nm(7.56)
 BIAS_TRACK = Band(BIAS_CENTRE - BIAS_WIDTH // 2, BIAS_CENTRE + BIAS_WIDTH // 2)
 BIAS_LAYER = "metal5"
-HIGH_CURRENT_PIN_SPACE = um(0.60)  # driver's own Metal5 pins to the BIAS track
+HIGH_CURRENT_PIN_SPACE = to_nm(0.60)  # driver's own Metal5 pins to the BIAS track
 
 # KIT RULES THE TEMPLATE RESERVES ROOM FOR
-NWELL_SPACE_OTHER_POTENTIAL = um(1.8)  # NW.b1
-THICK_OXIDE_SPACE = um(0.86)  # TGO.e
-LATCHUP_TAP_DISTANCE = um(20.0)  # LU.a
+NWELL_SPACE_OTHER_POTENTIAL = to_nm(1.8)  # NW.b1
+THICK_OXIDE_SPACE = to_nm(0.86)  # TGO.e
+LATCHUP_TAP_DISTANCE = to_nm(20.0)  # LU.a
 
 # KEEP-OUTS
 VDDH_WELL_EDGE_KEEPOUT = NWELL_SPACE_OTHER_POTENTIAL // 2
@@ -60,10 +60,10 @@ VDDH_WELL_TOP = NWELL_BAND.low - NWELL_SPACE_OTHER_POTENTIAL
 THICK_OXIDE_EDGE_KEEPOUT = THICK_OXIDE_SPACE
 
 # TIES
-TAP_CONTACT = um(0.16)
-TAP_DIFFUSION_MARGIN = um(0.14)  # diffusion past the contact, for Cnt.c and Cnt.g2
-VSS_TAP_CONTACT = Band(um(0.16), um(0.32))
-VDD_TAP_CONTACT = Band(SITE_HEIGHT - um(0.56), SITE_HEIGHT - um(0.40))
+TAP_CONTACT = to_nm(0.16)
+TAP_DIFFUSION_MARGIN = to_nm(0.14)  # diffusion past the contact, for Cnt.c and Cnt.g2
+VSS_TAP_CONTACT = Band(to_nm(0.16), to_nm(0.32))
+VDD_TAP_CONTACT = Band(SITE_HEIGHT - to_nm(0.56), SITE_HEIGHT - to_nm(0.40))
 
 # CURRENT DENSITIES OF THE KIT, mA per um or per cut
 METAL1_MA_PER_UM = 1.0

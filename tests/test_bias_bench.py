@@ -1,56 +1,19 @@
-import re
-
 import pytest
 
-from lvdscells import spice
-from lvdscells.benchgen import STARTUP_STOP, TRIM_CODES, TRIM_TARGET, TRIM_VDD, bias_deck
+from lvdscells import spice, sweep
+from lvdscells.benches.common import STARTUP_STOP, TRIM_CODES, TRIM_VDD
 from lvdscells.schematic import read
+from lvdscells.sweep import BIAS_CELL as CELL
+from lvdscells.sweep import UNIT_DIODE, bias_stub, linear
 
-CELL = spice.ROOT / "cells" / "lvds_bias_1.spice"
 RPPD_SHEET = 260.0  # ohm per square, typical
 RPPD_END = 35.0  # ohm um at each head
 TRIM_SEGMENTS = {"TRIM2": ["XR7", "XR8", "XR9", "XR10"], "TRIM1": ["XR11", "XR12"], "TRIM0": ["XR13"]}
 FIXED = ["XR5", "XR6"]
-FIGURE = re.compile(r"^\w+\s*=\s*\S+", re.M)
-FIGURES = ["bias.trim_code", "bias.trim_in_range", "bias.iref_ua", "bias.ivdd_ua", "bias.startup_ns",
-           "bias.startup_peak_pct"]
-
-
-DIODE = "xdiode BIAS BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1"
-
-
-def stub(current, diode=DIODE):
-    """A bias cell that pushes `current` into a unit diode; `current` may use v(code), v(VDD), temper and time."""
-    return f"""
-.subckt lvds_bias_1 TRIM0 TRIM1 TRIM2 BIAS VDD VSS
-bcode code VSS v = (v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2)) / max(v(VDD), 0.1)
-rcode code VSS 1meg
-bref VDD BIAS i = {current}
-{diode}
-.ends lvds_bias_1
-"""
-
-
-def linear(first, step):
-    """Candidate current first * (1 + step * code) at 1.2 V, following VDD."""
-    return f"{first} * (1 + {step} * v(code)) * v(VDD) / {TRIM_VDD}"
-
-
-def simulate(deck: str, run_dir, names) -> dict:
-    """Run a deck and read its "name = value" lines; a missing name or a garbled value fails."""
-    spice.run(deck, run_dir)
-    log = (run_dir / "ngspice.log").read_text()
-    named = "\n".join(f"run.{match.group(0)}" for match in FIGURE.finditer(log))
-    figures = spice.parse_figures(named, [f"run.{name}" for name in names])
-    return {name.removeprefix("run."): value for name, value in figures.items()}
 
 
 def bench_figures(tmp_path, cell, corner="tt", name="run"):
-    """Figures of one bias bench run as bias.NAME."""
-    title, body = bias_deck().split("\n", 1)
-    deck = f"{title}\n{spice.header(spice.CORNERS[corner])}{cell}\n{body}"
-    figures = simulate(deck, tmp_path / name, [figure.removeprefix("bias.") for figure in FIGURES])
-    return {f"bias.{figure}": value for figure, value in figures.items()}
+    return sweep.bias_bench(tmp_path / name, cell, corner)
 
 
 def candidates(figures):
@@ -65,7 +28,7 @@ def candidates(figures):
     ("23.2u", -0.04, 3),  # falling: 20.42 uA at 3 against 19.49 at 4
 ])
 def test_nearest_code_is_chosen(tmp_path, first, step, code):
-    figures = bench_figures(tmp_path, stub(linear(first, step)))
+    figures = bench_figures(tmp_path, bias_stub(linear(first, step)))
     assert figures["bias.trim_code"] == code
     assert figures["bias.trim_in_range"] == 1
     best = candidates(figures)[code]
@@ -79,7 +42,7 @@ def test_nearest_code_is_chosen(tmp_path, first, step, code):
     (f"{19.9 / 1.28:.4f}u", 0.04, 7, 0),  # every code below 20 uA
 ])
 def test_ends_of_the_trim_range(tmp_path, first, step, code, in_range):
-    figures = bench_figures(tmp_path, stub(linear(first, step)))
+    figures = bench_figures(tmp_path, bias_stub(linear(first, step)))
     assert figures["bias.trim_code"] == code
     assert figures["bias.trim_in_range"] == in_range
 
@@ -87,7 +50,7 @@ def test_ends_of_the_trim_range(tmp_path, first, step, code, in_range):
 def test_search_at_trim_conditions_and_measure_at_the_corner(tmp_path):
     # current falls 20 % per 100 K and follows VDD
     current = f"{linear('17u', 0.05)} * (1 - 0.002 * (temper - 25))"
-    figures = bench_figures(tmp_path, stub(current), corner="ss")
+    figures = bench_figures(tmp_path, bias_stub(current), corner="ss")
     expected = [17.0 * (1 + 0.05 * code) for code in range(TRIM_CODES)]
     assert candidates(figures) == pytest.approx(expected, rel=2e-3)
     assert figures["bias.trim_code"] == 4
@@ -99,7 +62,7 @@ def test_search_at_trim_conditions_and_measure_at_the_corner(tmp_path):
 # BROKEN CANDIDATES
 def test_failed_operating_point_voids_the_run(tmp_path):
     impossible = "bloop loop VSS v = v(loop) + (abs(v(code) - 3) < 0.5)"
-    broken = stub(linear("17u", 0.04), diode=f"{DIODE}\n{impossible}")
+    broken = bias_stub(linear("17u", 0.04), diode=f"{UNIT_DIODE}\n{impossible}")
     with pytest.raises(spice.SpiceError):
         bench_figures(tmp_path, broken)
 
@@ -112,7 +75,7 @@ def test_failed_operating_point_voids_the_run(tmp_path):
 ])
 def test_implausible_candidate_voids_the_run(tmp_path, current):
     with pytest.raises(spice.SpiceError):
-        bench_figures(tmp_path, stub(current))
+        bench_figures(tmp_path, bias_stub(current))
 
 
 # START-UP
@@ -121,7 +84,7 @@ def test_startup_is_the_last_exit_from_the_band(tmp_path):
     found = {}
     for delay in (500e-9, 1010e-9):
         current = f"{linear('18u', 0.04)} * (1 - 0.5 * (time > 0) * (time < {delay:g}))"
-        found[delay] = bench_figures(tmp_path, stub(current), name=f"delay{delay * 1e9:.0f}")["bias.startup_ns"]
+        found[delay] = bench_figures(tmp_path, bias_stub(current), name=f"delay{delay * 1e9:.0f}")["bias.startup_ns"]
         assert delay * 1e9 < found[delay] < delay * 1e9 + 100
     assert found[1010e-9] - found[500e-9] == pytest.approx(510, abs=2)
 
@@ -129,7 +92,7 @@ def test_startup_is_the_last_exit_from_the_band(tmp_path):
 @pytest.mark.parametrize("share, peak", [(1.5, 150), (0.5, 100)])
 def test_startup_peak(tmp_path, share, peak):
     current = f"{linear('18u', 0.04)} * (1 + ({share} - 1) * (time > 0) * (time < 500n))"
-    figures = bench_figures(tmp_path, stub(current))
+    figures = bench_figures(tmp_path, bias_stub(current))
     assert figures["bias.startup_peak_pct"] == pytest.approx(peak, abs=1)
 
 
@@ -137,12 +100,12 @@ def test_startup_that_never_settles_voids_the_run(tmp_path):
     period = STARTUP_STOP / 4.5
     current = f"{linear('18u', 0.04)} * (1 + 0.1 * (time > 0) * (sin(2 * pi * time / {period:g}) > 0))"
     with pytest.raises(spice.SpiceError):
-        bench_figures(tmp_path, stub(current))
+        bench_figures(tmp_path, bias_stub(current))
 
 
 # HAND CALCULATION ON THE SCHEMATIC
 def rppd_ohm(device):
-    width, length = device.um("w"), device.um("l")
+    width, length = device.length_um("w"), device.length_um("l")
     return RPPD_SHEET * length / width + 2 * RPPD_END / width
 
 

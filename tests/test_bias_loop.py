@@ -1,15 +1,17 @@
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from lvdscells import spice
-from test_bias_bench import CELL, bench_figures, simulate
+from lvdscells.benches.bias import ROW_UNITS
+from lvdscells.benches.common import unit
+from lvdscells.schematic import read
+from lvdscells.sweep import BIAS_CELL as CELL
+from lvdscells.sweep import bias_bench, gather, simulate
 
 CASES = spice.ROOT / "tests" / "cases" / "bias_candidates"
 PHASE_MARGIN_MIN = 60
-WORKERS = 4
 
 
 def broken_loop(schematic: str) -> str:
@@ -21,7 +23,7 @@ def broken_loop(schematic: str) -> str:
     return opened.replace(".ends", "lbreak SENSE LOOPIN 1e9\ncinject LOOPIN INJ 1e9\n.ends", 1)
 
 
-LOAD = "xrow vdd bias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=199\n"
+LOAD = unit("row", "vdd", count=ROW_UNITS) + "\n"
 TRIM = "vdd 0 0"  # code 4
 
 
@@ -97,9 +99,9 @@ def test_second_order_relations_by_hand():
 
 def test_loop_margin_at_every_corner(tmp_path):
     schematic = CELL.read_text()
-    with ThreadPoolExecutor(WORKERS) as pool:
-        margins = dict(zip(spice.CORNERS, pool.map(
-            lambda corner: phase_margin(schematic, corner, tmp_path / corner), spice.CORNERS)))
+    found = gather(lambda folder, corner: phase_margin(schematic, corner, folder),
+                   [(corner,) for corner in spice.CORNERS], tmp_path, void=False)
+    margins = {corner: margin for (corner,), margin in found.items()}
     print("phase margin, degrees: " + ", ".join(f"{corner} {margin:.1f}" for corner, margin in margins.items()))
     low = {corner: round(margin, 1) for corner, margin in margins.items() if margin < PHASE_MARGIN_MIN}
     assert not low, f"phase margin under {PHASE_MARGIN_MIN} degrees: {low}"
@@ -127,14 +129,14 @@ def test_broken_loop_needs_the_sense_gate():
 
 def test_one_unit_tail_was_dropped_for_its_latched_state(tmp_path):
     """With a 20 uA tail the cell settles at a second operating point far above 24 uA, where the code does nothing."""
-    figures = bench_figures(tmp_path, (CASES / "unit_tail.spice").read_text())
+    figures = bias_bench(tmp_path, (CASES / "unit_tail.spice").read_text())
     assert figures["bias.iref_ua"] > 50
     assert figures["bias.trim_in_range"] == 0
 
 
 def test_strong_start_up_pull_down_was_dropped_for_its_overshoot(tmp_path):
     """A start-up pull-down of 1/0.13 um lets the unit current overshoot by more than half at start-up."""
-    figures = bench_figures(tmp_path, (CASES / "strong_kick.spice").read_text(), corner="sf_cold")
+    figures = bias_bench(tmp_path, (CASES / "strong_kick.spice").read_text(), corner="sf_cold")
     assert figures["bias.startup_peak_pct"] > 150
 
 
@@ -145,7 +147,7 @@ def forced_high(schematic: str, corner: str, run_dir) -> tuple:
 vvdd vdd 0 {{vdd}}
 xdut {TRIM} bias vdd 0 lvds_bias_1
 ecopy copy 0 bias 0 1
-xcopy copy bias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+{unit("copy", "copy")}
 {LOAD}
 gpull xdut.pg 0 cur='v(hold) * 1e-2 * v(xdut.pg)'
 vhold hold 0 pwl(0 0 100n 0 101n 1 300n 1 301n 0)
@@ -165,9 +167,9 @@ meas tran after find unit at=2.9u
 
 def test_cell_returns_from_a_forced_high_state(tmp_path):
     schematic = CELL.read_text()
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = dict(zip(spice.CORNERS, pool.map(
-            lambda corner: forced_high(schematic, corner, tmp_path / corner), spice.CORNERS)))
+    found = gather(lambda folder, corner: forced_high(schematic, corner, folder),
+                   [(corner,) for corner in spice.CORNERS], tmp_path, void=False)
+    runs = {corner: levels for (corner,), levels in found.items()}
     for corner, (before, during, after) in runs.items():
         assert during > 5 * before, corner
         assert after == pytest.approx(before, rel=1e-3), corner
@@ -199,10 +201,9 @@ print farad
 
 
 def test_bias_capacitor_is_at_least_one_picofarad(tmp_path):
-    from lvdscells.schematic import read
     device = read(CELL, "lvds_bias_1").devices["XM9"]
     assert device.nodes[1] == "BIAS"
-    oxide = 3.9 * 8.854e-12 / TOX * device.um("w") * device.um("l") * 1e-12
+    oxide = 3.9 * 8.854e-12 / TOX * device.length_um("w") * device.length_um("l") * 1e-12
     strong = gate_capacitance(device, "tt", 1.2, tmp_path / "strong")
     assert strong == pytest.approx(oxide, rel=0.25)
     low = {corner: gate_capacitance(device, corner, LOWEST_BIAS, tmp_path / corner) for corner in spice.CORNERS}

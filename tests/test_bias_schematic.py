@@ -3,7 +3,8 @@ import tomllib
 import pytest
 
 from lvdscells import spice
-from test_bias_bench import CELL, bench_figures
+from lvdscells.sweep import BIAS_CELL as CELL
+from lvdscells.sweep import bias_bench
 
 with open(spice.LIMITS, "rb") as handle:
     LIMITS = {row["name"]: row for row in tomllib.load(handle)["spec"]}
@@ -18,7 +19,7 @@ def held(row, corner):
 
 @pytest.mark.parametrize("corner", list(spice.CORNERS))
 def test_bias_rows_on_the_schematic(tmp_path, corner):
-    figures = bench_figures(tmp_path, f".include {CELL}", corner=corner)
+    figures = bias_bench(tmp_path, f".include {CELL}", corner=corner)
     misses = []
     for row in ROWS:
         if not held(row, corner):

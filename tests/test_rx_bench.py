@@ -4,10 +4,11 @@ import re
 import pytest
 
 from lvdscells import spice
-from lvdscells.benchgen import (IDLE_HOLD, IDLE_WINDOW, PATTERN, RATES_MBPS, SWEEP_COARSE, SWEEP_FINE,
-                                SWEEP_STEP, edges, idle_points, pattern_points, rx_deck, sweep_grid)
+from lvdscells.benches.common import PATTERN, RATES_MBPS, edges, pattern_points
+from lvdscells.benches.rx import (IDLE_HOLD, IDLE_WINDOW, SWEEP_COARSE, SWEEP_FINE, SWEEP_STEP, idle_points, rx_deck,
+                                  sweep_grid)
+from lvdscells.sweep import simulate
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+(?:at|from)=.*)?$", re.M)
 CELL = spice.ROOT / "cells" / "lvds_rx_1.spice"
 RAMP_DECK = spice.ROOT / "tests" / "cases" / "rx_slow_ramp.sp"
 
@@ -80,9 +81,7 @@ def run_bench(tmp_path, model, name="run", vcm=None):
     if vcm is not None:
         body = body.replace("\n.end\n", f"\n.param vcm={vcm}\n.end\n")
     deck = "\n".join([title, spice.header(spice.CORNERS["tt"]), ".param vdd=1.2", model, body])
-    folder = tmp_path / name
-    spice.run(deck, folder)
-    return {key: float(value) for key, value in FIGURE.findall((folder / "ngspice.log").read_text())}
+    return simulate(deck, tmp_path / name)
 
 
 def run_ramp(tmp_path, receiver, name="ramp"):

@@ -1,16 +1,12 @@
-import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from lvdscells import benchgen, spice
+from lvdscells import spice
+from lvdscells.benches.rx import rx_deck
+from lvdscells.sweep import gather, last_figures
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "rx_candidates"
-RUNS = ROOT / "build" / "helpers" / "candidates"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-WORKERS = 3
+CASES = spice.ROOT / "tests" / "cases" / "rx_candidates"
 
 # DROPPED RECEIVER CANDIDATES
 # Each candidate is held to the figure that ruled it out, at the point where it fails: the figure must
@@ -29,16 +25,12 @@ BIAS = {"preamp_5_units": "24u"}  # BIAS unit current where it differs from the 
 
 
 def bench_deck(cell: Path, corner, vcm: float, ibias: str = "20u") -> str:
-    title, body = benchgen.rx_deck().split("\n", 1)
+    title, body = rx_deck().split("\n", 1)
     for line in (".param vcm=1.25", ".param ibias=20u"):
         if line not in body:
             raise ValueError(f"the rx bench no longer has the line {line}")
     body = body.replace(".param vcm=1.25", f".param vcm={vcm:g}").replace(".param ibias=20u", f".param ibias={ibias}")
     return "\n".join([title, spice.header(corner), cell.read_text(), body])
-
-
-def figures(log: str) -> dict:
-    return {name: float(value) for name, value in FIGURE.findall(log)}
 
 
 def past(value: float, sense: str, limit: float) -> bool:
@@ -49,22 +41,22 @@ def past(value: float, sense: str, limit: float) -> bool:
     raise ValueError(f"no sense {sense!r}")
 
 
-def run_candidate(name: str) -> dict:
+def run_candidate(folder, name: str) -> dict:
     corner, vcm, _, sense, _ = DROPPED[name]
-    folder = RUNS / f"{name}_{corner}_vcm{vcm:g}"
     try:
         spice.run(bench_deck(CASES / f"{name}.spice", spice.CORNERS[corner], vcm, BIAS.get(name, "20u")), folder)
     except spice.SpiceError as error:
         if sense != "void":
             raise
         return {"void": str(error)}
-    return figures((folder / "ngspice.log").read_text())
+    return last_figures((folder / "ngspice.log").read_text())
 
 
 @pytest.fixture(scope="module")
-def results():
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = dict(zip(DROPPED, pool.map(run_candidate, DROPPED)))
+def results(tmp_path_factory):
+    outcome = gather(run_candidate, [(name,) for name in DROPPED], tmp_path_factory.mktemp("rx_candidates"),
+                     void=False)
+    found = {name: figures for (name,), figures in outcome.items()}
     lines = ["candidate            corner   VCM   figure         value   limit  (BIAS 20 uA unless named)"]
     for name, (corner, vcm, figure, sense, limit) in DROPPED.items():
         value = "void" if "void" in found[name] else f"{found[name].get(figure, float('nan')):.1f}"
@@ -103,7 +95,7 @@ def test_unknown_sense_fails():
 
 
 def test_figures_read_only_whole_lines():
-    assert figures("tpd_ps = 612.5\nnoise tpd = 3\nidle_valid = 1\n") == {"tpd_ps": 612.5, "idle_valid": 1.0}
+    assert last_figures("tpd_ps = 612.5\nnoise tpd = 3\nidle_valid = 1\n") == {"tpd_ps": 612.5, "idle_valid": 1.0}
 
 
 def test_missing_cell_fails(tmp_path):

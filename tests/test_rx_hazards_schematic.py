@@ -9,7 +9,6 @@ from lvdscells.hazards import Bracket, HazardError
 ROOT = spice.ROOT
 CELL = ROOT / "cells" / "lvds_rx_1.spice"
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-RUNS = ROOT / "build" / "helpers" / "hazards"
 
 # ss runs only with `pytest --rx-hazards-all`
 DEFAULT_CORNERS = ["tt"]
@@ -157,15 +156,15 @@ def corners(request):
 
 
 @pytest.fixture(scope="module")
-def study(corners):
+def study(corners, tmp_path_factory):
     start = time.monotonic()
+    folder = tmp_path_factory.mktemp("hazards")
     chosen = benches(corners)
-    charges, found = hazards.critical_charges(chosen, RUNS / "qcrit")
-    results = hazards.glitches(chosen, RUNS)
-    RUNS.mkdir(parents=True, exist_ok=True)
+    charges, found = hazards.critical_charges(chosen, folder / "qcrit")
+    results = hazards.glitches(chosen, folder)
     text = (charge_table(corners, charges, found) + "\n\n" + glitch_table(corners, results)
             + f"\n\nrun time {time.monotonic() - start:.0f} s\n")
-    (RUNS / "hazards.txt").write_text(text)
+    (folder / "hazards.txt").write_text(text)
     print("\n" + text)
     return charges, found, results
 

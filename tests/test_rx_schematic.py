@@ -1,31 +1,28 @@
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from lvdscells import benchgen, spice
+from lvdscells import spice
+from lvdscells.benches import common, rx
+from lvdscells.sweep import Void, gather
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = spice.ROOT
 CELL = ROOT / "cells" / "lvds_rx_1.spice"
 SWITCHING_TEMPLATE = ROOT / "tests" / "cases" / "rx_schematic_sweep.sp"
 SLOW_TEMPLATE = ROOT / "tests" / "cases" / "rx_schematic_slow.sp"
 IDLE_TEMPLATE = ROOT / "tests" / "cases" / "rx_schematic_idle.sp"
-RUNS = ROOT / "build" / "helpers" / "sweep"
 
 CORNERS = list(spice.CORNERS)
 DATASHEET_CORNERS = ["tt", "ss"]
 SUPPLY_CORNERS = ["tt", "ss", "ff"]
 COMMON_MODES = [1.0, 1.25, 1.5]
 IDLE_COMMON_MODES = [0.0, 0.5, 1.0, 1.25, 1.5]
-WORKERS = max(1, min(6, (os.cpu_count() or 2) - 2))  # one ngspice a worker, two cores left over
 
 AMPLITUDE = 0.2  # differential input of the static, delay, rate and slow-sweep points
 SPAN = 0.1  # threshold ramp, so 100 mV is the figure of a point that never switches
 RAMP = 100e-9
 EDGE = 100e-12
-PATTERN = benchgen.PATTERN
+PATTERN = common.PATTERN
 STOP = 215e-9
 SWEEP_STEP = 1e-4  # slow sweep of the differential input
 
@@ -103,7 +100,7 @@ def ramp_points():
 
 
 def pattern_points():
-    points, segments = benchgen.pattern_points(AMPLITUDE, EDGE)
+    points, segments = common.pattern_points(AMPLITUDE, EDGE)
     return points + [(STOP, -AMPLITUDE)], segments
 
 
@@ -146,7 +143,7 @@ def overlap_lines(q, qn, vid, travel, source, half, turn, step=SWEEP_STEP, ampli
     """The rx bench's slow-sweep measures on a uniform sweep, printed as rx figures with the count of
     points near either end where an output is wrong."""
     return "\n".join([
-        *benchgen.overlap_lines(q, qn, vid, travel, source, f"{half:g}", turn, travel_step=step,
+        *rx.overlap_lines(q, qn, vid, travel, source, f"{half:g}", turn, travel_step=step,
                                 amplitude=amplitude, fine_span=None),
         "let wrongends = mean(wrong) * length(wrong)",
         'echo "rx.overlap_up_mv = $&overlap_up_mv"',
@@ -277,7 +274,7 @@ def switching_deck(corner, vcm):
         "MAXSTEP": "20p",
         "DELAY": delay_lines(segments),
         "DELAY_LOW": delay_lines(segments, "rx.tpd_bias_low_ps"),
-        "RATE": "\n".join(benchgen.rate_lines(segments, "v(tq)", "v(tqn)", "half")),
+        "RATE": "\n".join(rx.rate_lines(segments, "v(tq)", "v(tqn)", "half")),
         **{key: f"{value:.6g}" for key, value in windows.items()},
     })
 
@@ -333,19 +330,22 @@ def runs():
     return items
 
 
-def run(corner_name, vcm, part):
+def run(folder, corner_name, vcm, part):
     deck, figures = PARTS[part]
-    folder = RUNS / f"{corner_name}_vcm{vcm:g}_{part}"
     return spice.run(deck(spice.CORNERS[corner_name], vcm), folder, expected=figures)
 
 
-def sweep():
-    items = runs()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(lambda item: run(*item), items))
+def sweep(folder):
+    """Figures of each corner and common mode. A void run leaves its figures to raise its error, so
+    it fails only the tests that read them."""
     results = {}
-    for (corner, vcm, _), figures in zip(items, outcomes):
-        results.setdefault((corner, vcm), {}).update(figures)
+    for (corner, vcm, _), figures in gather(run, runs(), folder).items():
+        merged = results.get((corner, vcm), {})
+        if isinstance(figures, Void) and not isinstance(merged, Void):
+            merged = Void(figures.error)
+            merged.update(results.get((corner, vcm), {}))
+        merged.update(figures)
+        results[corner, vcm] = merged
     return results
 
 
@@ -410,12 +410,15 @@ def complementary_failures(figures):
 # TESTS
 
 @pytest.fixture(scope="module")
-def results():
-    outcome = sweep()
-    RUNS.mkdir(parents=True, exist_ok=True)
-    (RUNS / "sweep.txt").write_text(table(outcome) + "\n")
-    (RUNS / "currents.txt").write_text(table(outcome, CURRENT_COLUMNS) + "\n")
+def results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rx_sweep")
+    outcome = sweep(folder)
+    (folder / "sweep.txt").write_text(table(outcome) + "\n")
+    (folder / "currents.txt").write_text(table(outcome, CURRENT_COLUMNS) + "\n")
     print("\n" + table(outcome))
+    for key, figures in outcome.items():
+        if isinstance(figures, Void):
+            print(f"void run at {key}: {figures.error}")
     return outcome
 
 
@@ -606,7 +609,7 @@ def test_widest_run(tmp_path):
     }
     body = [".control", "op", "let position = vector(40)"]
     for figure, (flags, _) in cases.items():
-        body += [*benchgen.widest_run_lines(flags, "width", 0.1), f'echo "{figure} = $&width"']
+        body += [*rx.widest_run_lines(flags, "width", 0.1), f'echo "{figure} = $&width"']
     figures = probe(tmp_path, "widest", body + [".endc"], list(cases))
     assert figures == pytest.approx({figure: width for figure, (_, width) in cases.items()})
 

@@ -19,7 +19,7 @@ def test_reads_devices(tmp_path):
     assert sub.ports == ["P", "N", "VSS"]
     device = sub.device("XR1")
     assert device.model == "rppd" and device.nodes == ["P", "N", "VSS"]
-    assert device.um("w") == 5.5 and device.um("l") == 0.79
+    assert device.length_um("w") == 5.5 and device.length_um("l") == 0.79
 
 
 @pytest.mark.parametrize("text, message", [
@@ -44,5 +44,5 @@ def test_termination_halves_wide_enough(root):
     sub = read(root / "cells" / "lvds_term_100.spice", "lvds_term_100")
     halves = sub.by_model("rppd")
     assert len(halves) == 2
-    assert all(d.um("w") >= 5.5 for d in halves)
+    assert all(d.length_um("w") >= 5.5 for d in halves)
     assert {tuple(d.nodes[:2]) for d in halves} == {("P", "CT"), ("CT", "N")}

@@ -1,4 +1,4 @@
-import shutil
+import subprocess
 
 import pytest
 
@@ -16,32 +16,25 @@ echo "probe.current_ma = $&current"
 .end
 """
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
-
 def probe(extra=""):
     return DECK.replace("@EXTRA@", extra)
 
 
-@needs_ngspice
 def test_figure_read(tmp_path):
     figures = spice.run(probe(), tmp_path, expected=["probe.current_ma"])
     assert figures["probe.current_ma"] == pytest.approx(1e-3)
 
 
-@needs_ngspice
 def test_missing_figure_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="probe.absent"):
         spice.run(probe(), tmp_path, expected=["probe.current_ma", "probe.absent"])
 
 
-@needs_ngspice
 def test_garbled_line_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="cannot parse"):
         spice.run(probe('echo "probe.delay_ps = 12.5.3"'), tmp_path)
 
 
-@needs_ngspice
 def test_error_line_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="error"):
         spice.run(probe("let broken = v(nonexistent)"), tmp_path)
@@ -161,3 +154,81 @@ def test_repeated_figures_missing_name_fails():
 def test_repeated_figures_garbled_value_fails(line):
     with pytest.raises(spice.SpiceError):
         spice.figure_values(f"tx.vod_mv = 1\n{line}\n")
+
+
+# TRANSIENT FALLBACK AND TIME-OUT
+
+def fake_ngspice(monkeypatch, stdout="probe.value = 1\n", stderr=""):
+    class Result:
+        returncode = 0
+
+    Result.stdout, Result.stderr = stdout, stderr
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **options: Result())
+
+
+@pytest.mark.parametrize("stdout, stderr", [
+    ("Transient op started\nprobe.value = 1\n", ""),
+    ("probe.value = 1\n", "Note: Transient op started\n"),
+])
+def test_transient_fallback_voids_the_run(tmp_path, monkeypatch, stdout, stderr):
+    fake_ngspice(monkeypatch, stdout, stderr)
+    with pytest.raises(spice.SpiceError, match="transient fallback"):
+        spice.run(probe(), tmp_path, expected=["probe.value"])
+
+
+def test_operating_point_without_the_fallback_passes(tmp_path):
+    spice.run(probe(), tmp_path, expected=["probe.current_ma"])
+    assert spice.FALLBACK not in (tmp_path / "ngspice.log").read_text()
+
+
+def test_time_out_fails(tmp_path, monkeypatch):
+    def slow(command, **options):
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(spice.subprocess, "run", slow)
+    with pytest.raises(spice.SpiceError, match="did not finish"):
+        spice.run(probe(), tmp_path, timeout=7)
+
+
+def test_printed_figures_take_print_and_meas_lines():
+    log = "Doing analysis at TEMP = 25.000000\nvod_mv = 350\npeak = 3.8e-01 at= 1.8e-08\nvod_mv = 340\n"
+    figures = spice.printed_figures(log, "tx", ["vod_mv"])
+    assert figures == {"tx.vod_mv": [350, 340], "tx.peak": [0.38]}
+
+
+# PRIORITY
+
+def test_run_is_niced_when_the_thread_asks(tmp_path, monkeypatch):
+    seen = []
+
+    class Result:
+        returncode = 0
+        stdout = "probe.value = 1\n"
+        stderr = ""
+
+    def fake_run(command, **options):
+        seen.append(command)
+        return Result()
+
+    monkeypatch.setattr(spice.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    spice.run(probe(), tmp_path / "plain")
+    spice.priority.nice = 10
+    try:
+        spice.run(probe(), tmp_path / "niced")
+    finally:
+        spice.priority.nice = 0
+    assert seen[0][0] == "/usr/bin/ngspice"
+    assert seen[1][:3] == ["/usr/bin/nice", "-n", "10"] and seen[1][3] == "/usr/bin/ngspice"
+
+
+def test_niced_run_without_nice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None if name == "nice" else f"/usr/bin/{name}")
+    spice.priority.nice = 10
+    try:
+        with pytest.raises(spice.SpiceError, match="nice is not on PATH"):
+            spice.run(probe(), tmp_path)
+    finally:
+        spice.priority.nice = 0

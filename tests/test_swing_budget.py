@@ -1,9 +1,8 @@
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
 from lvdscells import spice
-from test_bias_bench import CELL, bench_figures, simulate
+from lvdscells.sweep import BIAS_CELL as CELL
+from lvdscells.sweep import bias_bench, gather, simulate
 
 TERM = spice.ROOT / "cells" / "lvds_term_100.spice"
 TERM_BENCH = spice.ROOT / "benches" / "term.sp"
@@ -12,7 +11,6 @@ MIRROR = 0.03  # mirror and divider mismatch at 3 sigma
 GROUND = 0.05  # 5 mV between the bias cell's VSS and the driver's
 SENSE_LOAD = 100 / (100 + 40e3)  # the common-mode sense resistors across the load
 SWING = (250, 450)  # tx_swing and tx_swing_external, mV
-WORKERS = 4
 
 
 def term_ohm(corner, run_dir):
@@ -34,12 +32,11 @@ def test_budget_by_hand():
 
 
 def test_swing_budget_from_the_schematics(tmp_path):
-    def corner_figures(corner):
-        unit = bench_figures(tmp_path, f".include {CELL}", corner=corner, name=f"bias_{corner}")["bias.iref_ua"]
-        return corner, unit, term_ohm(corner, tmp_path / f"term_{corner}")
+    def corner_figures(folder, corner):
+        unit = bias_bench(folder / "bias", f".include {CELL}", corner=corner)["bias.iref_ua"]
+        return corner, unit, term_ohm(corner, folder / "term")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        rows = list(pool.map(corner_figures, spice.CORNERS))
+    rows = gather(corner_figures, [(corner,) for corner in spice.CORNERS], tmp_path, void=False).values()
     print("corner  unit uA  term ohm  into lvds_term_100 mV  into 100 ohm mV")
     lows, highs = [], []
     for corner, unit, ohm in rows:

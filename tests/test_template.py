@@ -16,13 +16,13 @@ def test_site_width_is_metal2_pitch():
 def test_bias_track_on_metal5_grid_and_mid_height():
     assert tpl.BIAS_CENTRE % tpl.METAL5_PITCH == 0
     assert 2 * tpl.BIAS_CENTRE == tpl.SITE_HEIGHT  # same y in a flipped row
-    assert tpl.BIAS_TRACK.width == tpl.um(0.60)
+    assert tpl.BIAS_TRACK.width == tpl.to_nm(0.60)
 
 
 def test_rails_centred_on_the_edges():
     assert tpl.VSS_RAIL.centre == 0
     assert tpl.VDD_RAIL.centre == tpl.SITE_HEIGHT
-    assert tpl.RAIL_WIDTH == tpl.um(0.88)
+    assert tpl.RAIL_WIDTH == tpl.to_nm(0.88)
 
 
 def test_rail_current_budget():
@@ -32,9 +32,9 @@ def test_rail_current_budget():
 
 def test_keepouts():
     assert tpl.VDDH_WELL_EDGE_KEEPOUT * 2 == tpl.NWELL_SPACE_OTHER_POTENTIAL
-    assert tpl.NWELL_BAND.low - tpl.VDDH_WELL_TOP == tpl.um(1.8)
-    assert tpl.VDDH_WELL_TOP < tpl.BIAS_TRACK.high + tpl.um(1.8)
-    assert tpl.THICK_OXIDE_EDGE_KEEPOUT == tpl.um(0.86)
+    assert tpl.NWELL_BAND.low - tpl.VDDH_WELL_TOP == tpl.to_nm(1.8)
+    assert tpl.VDDH_WELL_TOP < tpl.BIAS_TRACK.high + tpl.to_nm(1.8)
+    assert tpl.THICK_OXIDE_EDGE_KEEPOUT == tpl.to_nm(0.86)
 
 
 def test_nwell_band_clear_of_bias_track():
@@ -46,18 +46,18 @@ def test_ties_inside_their_rails():
     assert tpl.VSS_RAIL.low <= tpl.VSS_TAP_CONTACT.low and tpl.VSS_TAP_CONTACT.high <= tpl.VSS_RAIL.high
     assert tpl.VDD_TAP_CONTACT.low >= tpl.NWELL_BAND.low
     # NW.e: 0.24 um of NWell past the tie diffusion
-    assert tpl.NWELL_BAND.high - (tpl.VDD_TAP_CONTACT.high + tpl.TAP_DIFFUSION_MARGIN) >= tpl.um(0.24)
+    assert tpl.NWELL_BAND.high - (tpl.VDD_TAP_CONTACT.high + tpl.TAP_DIFFUSION_MARGIN) >= tpl.to_nm(0.24)
 
 
 def test_off_grid_length_refused():
     with pytest.raises(ValueError):
-        tpl.um(0.4821)
+        tpl.to_nm(0.4821)
 
 
 def test_widths():
-    assert tpl.cell_width(30) == tpl.um(14.4)
-    assert tpl.sites_for(tpl.um(0.49)) == 2
-    assert tpl.sites_for(tpl.um(0.48)) == 1
+    assert tpl.cell_width(30) == tpl.to_nm(14.4)
+    assert tpl.sites_for(tpl.to_nm(0.49)) == 2
+    assert tpl.sites_for(tpl.to_nm(0.48)) == 1
     with pytest.raises(ValueError):
         tpl.cell_width(0)
 

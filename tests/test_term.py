@@ -13,7 +13,7 @@ WIDTH_BIAS_UM = 0.006  # rppd weff = w + 6 nm
 def hand_resistance(root, sheet):
     total = 0.0
     for half in read(root / "cells" / "lvds_term_100.spice", "lvds_term_100").by_model("rppd"):
-        w, l = half.um("w"), half.um("l")
+        w, l = half.length_um("w"), half.length_um("l")
         total += sheet * l / (w + WIDTH_BIAS_UM) + 2 * END_OHM_UM / w
     return total
 

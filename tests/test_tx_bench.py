@@ -1,17 +1,14 @@
 import math
 import re
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from lvdscells import spice, txbench
+from lvdscells import spice
+from lvdscells.benches import tx as txbench
 from lvdscells.schematic import number
-from test_bias_bench import linear, stub as bias_stub
+from lvdscells.sweep import Void, bias_stub, gather, linear
 
 CELL = spice.ROOT / "tests" / "cases" / "tx_bench" / "lvds_tx_1.spice"
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)(?:\s+\w+=.*)?$")
-WORKERS = 2
 
 BIAS = bias_stub(linear("17u", 0.04))
 TERMINATION = """
@@ -154,18 +151,8 @@ def driver(high=(0.72, 1.25), low=(0.72, 1.25), source_ohm=SOURCE_OHM, rise=300e
 
 def figure_lists(text, expected=()):
     """Every value printed under each name, in order; a garbled value or a missing name fails."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match is None:
-            continue
-        name, value = match.groups()
-        parsed = spice.parse_figures(f"run.{name} = {value}")[f"run.{name}"]
-        values.setdefault(name, []).append(parsed)
-    missing = [name for name in expected if name not in values]
-    if missing:
-        raise spice.SpiceError(f"figures missing from ngspice output: {', '.join(missing)}")
-    return values
+    figures = spice.printed_figures(text, "run", expected)
+    return {name.removeprefix("run."): values for name, values in figures.items()}
 
 
 def stub_cell(deck):
@@ -330,24 +317,16 @@ def run_folder(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def runs(run_folder):
-    """Figures of every run, or the error that voided it, by name."""
-    def attempt(item):
-        name, (stub, deck, expected) = item
-        try:
-            return bench(run_folder / name, stub, deck, expected)
-        except (spice.SpiceError, subprocess.TimeoutExpired) as error:
-            return error
-
-    items = list(jobs().items())
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(attempt, items))
-    return {name: outcome for (name, _), outcome in zip(items, outcomes)}
+    """Figures of every run, or the Void of the error that ended it, by name."""
+    found = jobs()
+    outcome = gather(lambda folder, name: bench(folder, *found[name]), [(name,) for name in found], run_folder)
+    return {name: figures for (name,), figures in outcome.items()}
 
 
 def figures_of(runs, name):
     outcome = runs[name]
-    if isinstance(outcome, Exception):
-        raise outcome
+    if isinstance(outcome, Void):
+        raise outcome.error
     return outcome
 
 

@@ -1,16 +1,13 @@
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-import test_tx_loop
-from lvdscells import spice, txbench
-from test_tx_schematic import WORKERS, Void, corner_at, deck, figures_of
+from lvdscells import contacts, spice
+from lvdscells.benches import tx as txbench
+from lvdscells.sweep import LOOP_MARGIN_MIN_DEG, TX_CELLS, Void, corner_at, deck, figures_of, gather, loop_gain
 
-ROOT = spice.ROOT
-CELL = ROOT / "cells" / "lvds_tx_1.spice"
-CANDIDATES = ROOT / "tests" / "cases" / "tx_candidates.toml"
-RUNS = ROOT / "build" / "helpers" / "tx_candidates"
+CELL = TX_CELLS[0]
+CANDIDATES = spice.ROOT / "tests" / "cases" / "tx_candidates.toml"
 
 with open(CANDIDATES, "rb") as handle:
     DEFINITIONS = tomllib.load(handle)
@@ -26,8 +23,7 @@ def candidate(name):
     return text
 
 
-def bench_run(name, corner, vddh, until=None):
-    folder = RUNS / f"{name}_{corner}_{vddh:g}"
+def bench_run(folder, name, corner, vddh, until=None):
     folder.mkdir(parents=True, exist_ok=True)
     driver = folder / "lvds_tx_1.spice"
     driver.write_text(candidate(name))
@@ -37,23 +33,17 @@ def bench_run(name, corner, vddh, until=None):
 
 
 RUNS_OF = {
-    "hv_pulldowns": lambda: bench_run("hv_pulldowns", "ss", 3.135),
-    "bare_reference": lambda: bench_run("bare_reference", "ff", 3.465, until="shorts"),
-    "plain_steering": lambda: test_tx_loop.run("ff", candidate("plain_steering"), RUNS / "plain_steering_ff"),
+    "hv_pulldowns": lambda folder: bench_run(folder, "hv_pulldowns", "ss", 3.135),
+    "bare_reference": lambda folder: bench_run(folder, "bare_reference", "ff", 3.465, until="shorts"),
+    "plain_steering": lambda folder: loop_gain(folder, "ff", candidate("plain_steering")),
 }
 
 
 @pytest.fixture(scope="module")
-def measured():
-    def attempt(name):
-        try:
-            return RUNS_OF[name]()
-        except spice.SpiceError as error:
-            return Void(error)
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(attempt, RUNS_OF))
-    results = dict(zip(RUNS_OF, outcomes))
+def measured(tmp_path_factory):
+    outcome = gather(lambda folder, name: RUNS_OF[name](folder), [(name,) for name in RUNS_OF],
+                     tmp_path_factory.mktemp("tx_candidates"))
+    results = {name: figures for (name,), figures in outcome.items()}
     print()
     for name, figures in results.items():
         if isinstance(figures, Void):
@@ -82,11 +72,10 @@ def test_hv_pulldowns_were_dropped_for_their_delay(measured):
 
 def test_plain_steering_was_dropped_for_its_margin(measured):
     """Without source resistors the loop has under 60 degrees with nothing on CT at ff."""
-    assert measured["plain_steering"]["loop.margin_deg"][0] < test_tx_loop.MARGIN_MIN_DEG
+    assert measured["plain_steering"]["loop.margin_deg"][0] < LOOP_MARGIN_MIN_DEG
 
 
 def test_bare_reference_was_dropped_for_its_short_circuit(measured):
     """Without the cascode the BIAS unit runs 10 % high at ff and a pad shorted to VDDH draws more than
     the 4.7 mA that the loop path is sized for."""
-    from lvdscells import contacts
     assert max(measured["bare_reference"]["tx.ishort_ma"]) > contacts.LOOP_CURRENT_MA

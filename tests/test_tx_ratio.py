@@ -1,18 +1,13 @@
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
 from lvdscells import spice
+from lvdscells.benches.common import unit
+from lvdscells.benches.tx import CONVERGENCE
 from lvdscells.schematic import read
-from test_tx_schematic import CORNERS, VDDH, WORKERS, Void, corner_at
+from lvdscells.sweep import CORNERS, ROWS, TX_CELLS, VDDH, Void, corner_at, gather
 
-ROOT = spice.ROOT
-CELL = ROOT / "cells" / "lvds_tx_1.spice"
-RUNS = ROOT / "build" / "helpers" / "tx_ratio"
-
-with open(spice.LIMITS, "rb") as handle:
-    ROW = {row["name"]: row for row in tomllib.load(handle)["spec"]}["tx_ratio_margin"]
+CELL = TX_CELLS[0]
+ROW = ROWS["tx_ratio_margin"]
 
 # Each contested node with the state of D that turns its pull-down on, the node whose forcing to
 # 0 V turns its cross-coupled pMOS fully on, and the inverter that it drives.
@@ -42,11 +37,11 @@ def contest_deck(corner):
         "* lvds_tx_1 level-shifter contested lows",
         spice.header(corner).rstrip(),
         f".include {CELL}",
-        ".options rshunt=1e12",
+        *CONVERGENCE,
         "vvdd vdd 0 {vdd}",
         "vvddh vddh 0 {vddh}",
         "ibias vdd bias 20u",
-        "xunit bias bias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1",
+        unit("unit", "bias"),
     ]
     for node, (d, forced, _) in CONTESTS.items():
         lines += [
@@ -76,13 +71,12 @@ def threshold_deck(corner):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def run(corner_name, vddh):
+def run(folder, corner_name, vddh):
     corner = corner_at(corner_name, vddh)
     figures = {}
     for part, make in (("contest", contest_deck), ("threshold", threshold_deck)):
-        folder = RUNS / f"{corner_name}_{vddh:g}_{part}"
-        spice.run(make(corner), folder)
-        figures.update(spice.figure_values((folder / "ngspice.log").read_text()))
+        spice.run(make(corner), folder / part)
+        figures.update(spice.figure_values((folder / part / "ngspice.log").read_text()))
     for node in CONTESTS:
         margin = figures[f"tx_hazards.{node}_threshold_mv"][0] - figures[f"tx_hazards.{node}_low_mv"][0]
         figures.setdefault("tx_hazards.ratio_margin_mv", []).append(margin)
@@ -90,18 +84,9 @@ def run(corner_name, vddh):
 
 
 @pytest.fixture(scope="module")
-def margins():
+def margins(tmp_path_factory):
     items = [(corner, vddh) for corner in CORNERS for vddh in VDDH]
-
-    def attempt(item):
-        try:
-            return run(*item)
-        except spice.SpiceError as error:
-            return Void(error)
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(attempt, items))
-    results = dict(zip(items, outcomes))
+    results = gather(run, items, tmp_path_factory.mktemp("tx_ratio"))
     lines = ["corner    VDDH   l1a low  l2a low  threshold  margin"]
     for (corner, vddh), figures in results.items():
         if isinstance(figures, Void):

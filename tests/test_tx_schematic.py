@@ -1,24 +1,14 @@
 import dataclasses
-import os
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from lvdscells import contacts, spice, txbench
+from lvdscells import contacts, spice
+from lvdscells.benches import tx as txbench
+from lvdscells.sweep import (CORNERS, ROWS, TX_CELLS, VDDH, Void, corner_at, deck, figures_of, gather, held, outside,
+                             row_failures, row_vddh)
 
-ROOT = spice.ROOT
-CELLS = [ROOT / "cells" / f"{name}.spice" for name in ("lvds_tx_1", "lvds_bias_1", "lvds_term_100")]
-RUNS = ROOT / "build" / "helpers" / "tx_sweep"
-WORKERS = max(1, min(6, (os.cpu_count() or 2) - 2))  # one ngspice a worker, two cores left over
-
-CORNERS = list(spice.CORNERS)
-VDDH = [3.135, 3.3, 3.465]
 SAMPLES = 30
 SEED = 1  # first mismatch seed, one more a sample
-
-with open(spice.LIMITS, "rb") as handle:
-    ROWS = {row["name"]: row for row in tomllib.load(handle)["spec"]}
 TX_ROWS = [name for name, row in ROWS.items() if row["figure"].startswith("tx.") and "samples" not in row]
 
 # Loop limits of the project until the benches join signoff with the layout. A step response with
@@ -27,37 +17,7 @@ OVERSHOOT_MAX_PCT = 10
 STARTUP_MAX_NS = 2000
 
 
-# DECKS
-
-def corner_at(name, vddh=None):
-    corner = spice.CORNERS[name]
-    if vddh is None:
-        return corner
-    return dataclasses.replace(corner, params={**corner.params, "vddh": vddh})
-
-
-def deck(text, corner, mismatch=False, seed=None, driver=None):
-    """A bench with the header and the cells; driver replaces the schematic of lvds_tx_1."""
-    title, body = text.split("\n", 1)
-    head = spice.header(corner, mismatch=mismatch)
-    if seed is not None:
-        # ngspice takes the seed of agauss from this option. pre_set rndseed left every run with
-        # other samples.
-        head += f".options seed={seed}\n"
-    cells = "".join(f".include {path}\n" for path in [driver or CELLS[0], *CELLS[1:]])
-    return f"{title}\n{head}{cells}{body}"
-
-
-def figures_of(run_dir, bench):
-    """Every value printed under each name, as BENCH.name. An operating point that only ngspice's
-    transient fallback reached voids the run, because that fallback stopped in a wrong state."""
-    log = (run_dir / "ngspice.log").read_text()
-    if "Transient op started" in log:
-        raise spice.SpiceError(f"an operating point needed the transient fallback in {run_dir}")
-    named = "\n".join(f"{bench}.{line.strip()}" for line in log.splitlines()
-                      if line[:1].isalpha() and " = " in line and "=" not in line.split(" = ", 1)[1])
-    return spice.figure_values(named)
-
+# RUNS
 
 def full_run(corner_name, vddh):
     """The whole tx bench runs at the corner's own VDDH and at 3.465 V, where tx_low_voltage_stress
@@ -66,74 +26,28 @@ def full_run(corner_name, vddh):
     return vddh in (spice.CORNERS[corner_name].params["vddh"], max(VDDH))
 
 
-def run(bench, corner_name, vddh=None):
+def run(folder, bench, corner_name, vddh=None):
     if bench == "tx":
         text = txbench.tx_deck(until=None if full_run(corner_name, vddh) else "external")
     else:
         text = txbench.tx_loop_deck()
-    folder = RUNS / f"{bench}_{corner_name}_{vddh or 'corner'}"
     spice.run(deck(text, corner_at(corner_name, vddh)), folder, timeout=3000)
     return figures_of(folder, bench)
 
 
-def run_sample(index):
-    folder = RUNS / f"mismatch_{index}"
+def run_sample(folder, index):
     text = deck(txbench.tx_deck(until="levels"), spice.CORNERS["tt"], mismatch=True, seed=SEED + index)
     spice.run(text, folder, timeout=3000)
     return figures_of(folder, "tx")
 
 
-class Void(dict):
-    """A run that did not finish; every figure read from it fails with the run's own error."""
-
-    def __init__(self, error):
-        super().__init__()
-        self.error = error
-
-    def __missing__(self, name):
-        raise spice.SpiceError(f"no {name}: {self.error}")
-
-
-def attempt(item):
-    try:
-        return run(*item)
-    except spice.SpiceError as error:
-        return Void(error)
-
-
-def sweep():
-    """Every run; one that fails voids only the tests that read it."""
-    items = [("tx", corner, vddh) for corner in CORNERS for vddh in VDDH]
-    items += [("tx_loop", corner, None) for corner in CORNERS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(attempt, items))
-    return dict(zip(items, outcomes))
-
-
-# ROW CHECKS
-
-def held(row, corner):
-    return corner in row.get("corners", CORNERS)
-
-
-def row_vddh(row, corner):
-    """VDDH values at which a row holds: its own list, or the corner's own supply."""
-    return row.get("at", {}).get("vddh") or [spice.CORNERS[corner].params["vddh"]]
-
-
-def outside(row, values):
-    low, high = row.get("min", -float("inf")), row.get("max", float("inf"))
-    return [value for value in values if value < low or value > high]
-
-
-def row_failures(results, name, corner):
-    row = ROWS[name]
-    bench, figure = row["figure"].split(".", 1)
-    failures = []
-    for vddh in row_vddh(row, corner):
-        values = results[bench, corner, vddh][row["figure"]]
-        failures += [f"{row['figure']} = {value:g} at VDDH {vddh:g}" for value in outside(row, values)]
-    return failures
+def sweep(folder):
+    """Every run, the whole benches first since they take longest; one that fails voids only the
+    tests that read it."""
+    whole = [("tx", corner, vddh) for corner in CORNERS for vddh in VDDH if full_run(corner, vddh)]
+    loops = [("tx_loop", corner, None) for corner in CORNERS]
+    static = [("tx", corner, vddh) for corner in CORNERS for vddh in VDDH if not full_run(corner, vddh)]
+    return gather(run, whole + loops + static, folder)
 
 
 # TABLES
@@ -167,20 +81,23 @@ def table(results):
         cells = [format(pick(figures[figure]), f">9{spec}") if figure in figures.keys() else f"{'-':>9s}"
                  for _, figure, pick, spec in LOOP_COLUMNS]
         lines.append(f"{corner:8s}  " + " ".join(cells))
+    lines += [f"void run {item}: {figures.error}" for item, figures in results.items() if isinstance(figures, Void)]
     return "\n".join(lines)
 
 
 # TESTS
 
 @pytest.fixture(scope="module")
-def results():
-    outcome = sweep()
-    RUNS.mkdir(parents=True, exist_ok=True)
-    (RUNS / "sweep.txt").write_text(table(outcome) + "\n")
-    print("\n" + table(outcome))
-    for item, figures in outcome.items():
-        if isinstance(figures, Void):
-            print(f"void run {item}: {figures.error}")
+def sweep_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("tx_sweep")
+
+
+@pytest.fixture(scope="module")
+def results(sweep_folder):
+    outcome = sweep(sweep_folder)
+    text = table(outcome)
+    (sweep_folder / "sweep.txt").write_text(text + "\n")
+    print("\n" + text)
     return outcome
 
 
@@ -219,12 +136,11 @@ def test_loop(results, corner):
     assert not outside(swing, figures["tx_loop.startup_vod_mv"])
 
 
-def test_common_mode_over_mismatch():
+def test_common_mode_over_mismatch(tmp_path):
     row = ROWS["tx_common_mode_mismatch"]
     assert row["samples"] == SAMPLES and row["corners"] == ["tt"]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        samples = list(pool.map(run_sample, range(SAMPLES)))
-    values = [value for figures in samples for value in figures["tx.vos_mv"]]
+    samples = gather(run_sample, [(index,) for index in range(SAMPLES)], tmp_path)
+    values = [value for figures in samples.values() for value in figures["tx.vos_mv"]]
     spread = max(values) - min(values)
     print(f"\nVOS over {SAMPLES} samples at tt: {min(values):.1f} to {max(values):.1f} mV, spread {spread:.1f} mV")
     assert len(values) == 2 * SAMPLES
@@ -287,13 +203,12 @@ def test_short_circuit_within_path_sizing(results, corner):
 OPPOSITE = {"ss": "bcs", "ff": "wcs"}  # the driver's rppd corner against the termination's
 
 
-def termination_ohm(corner):
+def termination_ohm(corner, folder):
     """lvds_term_100 between P and N at a corner, from 1 mA forced through it."""
-    folder = RUNS / f"term_{corner.name}_{corner.res}"
     text = "\n".join([
         "* lvds_term_100 resistance",
         spice.header(corner).rstrip(),
-        f".include {CELLS[2]}",
+        f".include {TX_CELLS[2]}",
         "xterm p 0 ct 0 0 0 lvds_term_100",
         "iforce 0 p 1m",
         ".control", "op", "let ohm = v(p) / 1m", 'echo "term.rdiff_ohm = $&ohm"', ".endc", ".end",
@@ -303,10 +218,10 @@ def termination_ohm(corner):
 
 
 @pytest.mark.parametrize("corner", list(OPPOSITE))
-def test_swing_into_a_termination_at_the_opposite_corner(corner):
+def test_swing_into_a_termination_at_the_opposite_corner(corner, tmp_path):
     """The driver's own process and rppd corner against a termination at the other rppd corner (R2-4)."""
-    load = termination_ohm(dataclasses.replace(spice.CORNERS[corner], res=OPPOSITE[corner]))
-    folder = RUNS / f"far_{corner}"
+    load = termination_ohm(dataclasses.replace(spice.CORNERS[corner], res=OPPOSITE[corner]), tmp_path / "term")
+    folder = tmp_path / "far"
     spice.run(deck(txbench.tx_deck(external_load=load, until="external"), spice.CORNERS[corner]), folder,
               timeout=3000)
     values = figures_of(folder, "tx")["tx.vod_ext_mv"]

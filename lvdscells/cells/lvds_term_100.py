@@ -15,7 +15,7 @@ PITCH = 7200
 def layout(root: Path, run_dir: Path) -> CellLayout:
     schematic = read(root / "cells" / f"{NAME}.spice", NAME)
     halves = [schematic.device("XR1"), schematic.device("XR2")]
-    cells = [rppd(d.um("w"), d.um("l")) for d in halves]
+    cells = [rppd(d.length_um("w"), d.length_um("l")) for d in halves]
     generate_devices(cells, run_dir)
 
     cell = CellLayout(NAME, tpl.cell_width(SITES))

@@ -1,0 +1,7 @@
+from . import second
+
+LEVEL = 1
+
+
+def doubled():
+    return 2 * second.level()

@@ -1,0 +1,4 @@
+def level():
+    from .first import LEVEL
+
+    return LEVEL

@@ -7,14 +7,29 @@ proc env_or {name default} {
 }
 
 set repo [file normalize [file join [file dirname [info script]] ..]]
-set cells [env_or ROW_CELLS ""]
 set lef_dir [env_or ROW_LEF_DIR [file join $repo lef]]
 set gap_sites [env_or ROW_GAP_SITES 0]
 set strap_sites 8
 set site_name lvds_site
 
-if {[llength $cells] == 0} {
-  error "ROW_CELLS names no cell"
+# An empty ROW_CELLS is refused rather than read as unset, so a caller that meant to name the
+# cells and named none gets an error in place of the default row.
+if {[info exists ::env(ROW_CELLS)]} {
+  set cells $::env(ROW_CELLS)
+  if {[llength $cells] == 0} {
+    error "ROW_CELLS names no cell"
+  }
+} else {
+  set cells {}
+  foreach lef [lsort [glob -nocomplain -directory $lef_dir -types f *.lef]] {
+    set cell [file rootname [file tail $lef]]
+    if {$cell ne $site_name} {
+      lappend cells $cell
+    }
+  }
+  if {[llength $cells] == 0} {
+    error "no cell LEF in $lef_dir"
+  }
 }
 if {![string is integer -strict $gap_sites] || $gap_sites < 0} {
   error "ROW_GAP_SITES must be a whole number of sites, not '$gap_sites'"

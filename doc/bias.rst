@@ -35,9 +35,9 @@ Ports
 =====  =========  =================================================================
 port   direction  use
 =====  =========  =================================================================
-TRIM0  input      static trim bit, weight 1; tied to VDD or VSS in the block
-TRIM1  input      static trim bit, weight 2
-TRIM2  input      static trim bit, weight 4
+TRIM0  input      static trim bit, weight 1, driven from outside the cell
+TRIM1  input      static trim bit, weight 2, driven from outside the cell
+TRIM2  input      static trim bit, weight 4, driven from outside the cell
 BIAS   output     gate of the lv nMOS unit device (W 4 um, L 1 um, 20 uA), Metal5 track
 VDD    supply     1.2 V
 VSS    ground     0 V
@@ -54,6 +54,11 @@ corner's own VDD and temperature with that code. A candidate under 1 uA or over 
 operating point or a value that is not a number voids the run. ``bias.trim_in_range`` is 1 when
 20 uA lies between the lowest and the highest candidate, and the project row bias_trim_range holds
 it at every corner, so a die that the trim cannot reach is never hidden behind an end code.
+
+Because the code belongs to the die, TRIM0 to TRIM2 are driven from outside the cell, as the plan's
+loop-back block does through block pins (a fuse or register on a chip, the trim search in the
+bench). A global connection to VDD or VSS draws no metal, so it would leave the pins open in the
+layout.
 
 The unit current is measured on a copy of the unit whose drain follows BIAS, so it is the current
 of the diode itself. A consumer whose drain sits higher carries more, because a 1 um unit still
@@ -114,7 +119,7 @@ Reference loop
 --------------
 
 The loop runs from PG through XM6 to SENSE and back through the OTA. Its phase margin, broken at
-the gate of XM2 with the full row's load on BIAS, is 72 to 83 degrees over the seven corners on the
+the gate of XM2 with a load of 199 units on BIAS, is 72 to 83 degrees over the seven corners on the
 schematic (``pytest -s tests/test_bias_loop.py``). The same file holds a disturbance step on SENSE
 to under 5 % of ringing, and shows that the cell returns to its operating point at every corner
 after PG is held at VSS with 200 uA pushed into BIAS for 200 ns. The dropped one-unit tail below
@@ -163,7 +168,9 @@ The whole ``signoff run`` at commit fa1469d measured the rc-extracted layout at 
 limits are bias_current (16 to 24 uA, all corners), bias_supply (at most 150 uA at tt, ss and ff),
 bias_startup (at most 1000 ns, all corners) and the project row bias_trim_range (1 at all corners).
 Start-up is counted from the start of the 100 ns VDD ramp to the last time the unit current leaves
-5 % of its operating point, with the full row's load of 199 units and 100 fF of track on BIAS.
+5 % of its operating point, with a load of 199 units and 100 fF of track on BIAS. That is far more
+than the row puts on the track today, which is the receiver's 11 units with the gates of its offset
+sink and fail-safe pair, and one unit in the driver.
 
 ========  ====  ===============  =========  =========  ==========  ==========
 corner    code  trim error (%)   unit (uA)  VDD (uA)   start (ns)  peak (%)

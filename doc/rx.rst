@@ -238,7 +238,7 @@ rx_supply_low_vcm          at most 300 uA      271.8 uA at ff, VCM 0.9 V        
 =========================  ==================  ==================================  ======
 
 The misses and the review findings that are still open (RV2-1 to RV2-5, RV-L2, RV-L3) are listed
-with their figures in ``signoff/pending`` and doc/design_review.rst. The fastest path left is a
+with their figures in ``signoff/pending`` and the design review. The fastest path left is a
 steering stage whose devices stay saturated: it would let the cross-coupled loads shrink, which
 narrows the hysteresis for the fail-safe under mismatch and cuts the swing of MP and MN.
 
@@ -248,6 +248,6 @@ Not simulated
 - rppd mismatch. signoff's mismatch samples vary the MOS devices only.
 - Mismatch at other corners than tt, and power-up on the extracted layout.
 - Coupling, charge sharing and critical charge on the layout. ``tests/test_rx_hazards_schematic.py``
-  runs them on the schematic (RV-L2, RV-L3). The rx_hazards bench and the upset study come in
-  later build steps.
+  runs them on the schematic (RV-L2, RV-L3). The rx_hazards bench and the upset study come with
+  steps 6 and 7 of the Build order table in the README.
 - lvds_bias_1 in place of the ideal BIAS current, which the bench and the sweep both use.

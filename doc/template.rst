@@ -71,10 +71,11 @@ Magic writes the LEF of each cell with ``FIXED_BBOX``, ``LEFclass CORE``, ``LEFs
 inside the cell would then have its rail under OBS, and OpenROAD's ``check_power_grid`` reports
 PSM-0039 for it on a row with Metal1 followpins. ``lvdscells/lef.py`` therefore moves the full-width
 Metal1 rails into PIN VDD and PIN VSS, keeps the Metal5 track in PIN BIAS, and refuses a cell that
-lacks one of them. Rails extend 0.44 um past the bottom and top edges, as the standard cells of the
-kit do. The build writes every view under ``build/``, and
-``make views`` copies the LEF files into ``lef/``. The ``[[rebuilt]]`` entry of ``signoff/lvds.toml``
-holds the committed copies equal to the built ones.
+lacks one of them. Our rails extend 0.44 um past the bottom and top edges, half their 0.88 um
+width. The kit's standard cells have 0.44 um rails that reach 0.22 um past their edges (VDD at
+y = 3.56 to 4.00 um on the 3.78 um high sg13g2_inv_1 in the kit's standard-cell LEF). The build
+writes every view under ``build/``, and ``make views`` copies the LEF files into ``lef/``. The
+``[[rebuilt]]`` entry of ``signoff/lvds.toml`` holds the committed copies equal to the built ones.
 
 Tests
 -----

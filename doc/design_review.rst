@@ -404,9 +404,9 @@ fixes are in the plan. Of the parts they concern, only the test run is built so 
    pytest runs on every core with pytest-xdist, one run folder a worker, and no test leaves the
    gate. The budget is restated from the measurement (6 minutes on 8 workers).", "
    ``.ci/run``, which prints each stage's time. ``make test`` still takes about 13 minutes on 8
-   workers, because the driver's whole-bench transients take about half of the suite's CPU time.
-   The budget stays open on ``signoff/pending`` (``kit:budget:pytest``) until the driver's benches
-   are split (build order step 2)."
+   workers (764 s in ``bash .ci/run`` at a07a61f), because the driver's whole-bench transients
+   take about half of the suite's CPU time. The budget stays open on ``signoff/pending``
+   (``kit:budget:pytest``) until the driver's benches are split (build order step 2)."
    R4-5, "The plan's bias section tied TRIM0 to TRIM2 by global connection, which draws no metal, so
    the routed LVS finds them open, the loop bench's trim search has nothing to move, and a per-die
    code cannot be fixed in a GDS.", moderate, "

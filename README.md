@@ -85,14 +85,16 @@ signoff's `lock` check compares `signoff/lvds.limits.toml` with the shared lock 
 
 ## Times
 
-Each stage of `bash .ci/run` prints its wall time. The pytest figure is from before the tests ran on every core.
+Each stage of `bash .ci/run` prints its wall time. The figures below are from `bash .ci/run` on a clean clone at a07a61f with an empty HOME, on 8 cores with no other load.
 
-| stage | time | run |
-|---|---|---|
-| install (`make .venv/bin/python`) | 21 s | CI run of `bash .ci/run` on a clean clone at 08376c6 with an empty HOME |
-| pytest (`make test`), one worker | 1669 s | CI run of `bash .ci/run` on a clean clone at 08376c6 with an empty HOME |
-| signoff (`make signoff`) | 761 s | CI run of `bash .ci/run` on a clean clone at 08376c6 with an empty HOME |
-| whole CI run | about 41 minutes | CI run of `bash .ci/run` on a clean clone at 08376c6 with an empty HOME |
+| stage | time |
+|---|---|
+| install (`make .venv/bin/python`) | 20 s |
+| pytest (`make test`), 8 workers | 764 s |
+| signoff (`make signoff`) | 654 s |
+| whole CI run | about 24 minutes |
+
+About half of the CPU time of `make test` goes into the 13 whole runs of the driver's `tx` bench in its schematic sweep (`tests/test_tx_schematic.py`), about 190 s each. The plan's budget for pytest is 6 minutes on 8 workers, and the row `kit:budget:pytest` of `signoff/pending` keeps it open.
 
 ## Layout of the repository
 

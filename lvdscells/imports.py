@@ -26,7 +26,7 @@ def parsed(path):
         raise ImportsError(f"{path} does not parse: {error.msg} at line {error.lineno}") from None
 
 
-def imported_names(name, path, package):
+def imported_names(name, path):
     """Absolute names of everything the module imports, at its top level or inside a function."""
     here = name.split(".") if path.name == "__init__.py" else name.split(".")[:-1]
     names = []
@@ -53,7 +53,7 @@ def graph(root, package):
     edges = {}
     for name, path in found.items():
         targets = set()
-        for imported in imported_names(name, path, package):
+        for imported in imported_names(name, path):
             parts = imported.split(".")
             for depth in range(1, len(parts) + 1):
                 target = ".".join(parts[:depth])
@@ -103,7 +103,7 @@ def cross_test_imports(folder):
     found = []
     for stem in sorted(tests):
         path = Path(folder) / f"{stem}.py"
-        for imported in imported_names(stem, path, ""):
+        for imported in imported_names(stem, path):
             if imported.split(".")[0] in tests - {stem}:
                 found.append((stem, imported.split(".")[0]))
     return sorted(set(found))

@@ -1,19 +1,15 @@
 import pytest
 
-from lvdscells import spice, sweep
+from lvdscells import spice
 from lvdscells.benches.common import STARTUP_STOP, TRIM_CODES, TRIM_VDD
 from lvdscells.schematic import read
 from lvdscells.sweep import BIAS_CELL as CELL
-from lvdscells.sweep import UNIT_DIODE, bias_stub, linear
+from lvdscells.sweep import UNIT_DIODE, bias_bench, bias_stub, linear
 
 RPPD_SHEET = 260.0  # ohm per square, typical
 RPPD_END = 35.0  # ohm um at each head
 TRIM_SEGMENTS = {"TRIM2": ["XR7", "XR8", "XR9", "XR10"], "TRIM1": ["XR11", "XR12"], "TRIM0": ["XR13"]}
 FIXED = ["XR5", "XR6"]
-
-
-def bench_figures(tmp_path, cell, corner="tt", name="run"):
-    return sweep.bias_bench(tmp_path / name, cell, corner)
 
 
 def candidates(figures):
@@ -28,7 +24,7 @@ def candidates(figures):
     ("23.2u", -0.04, 3),  # falling: 20.42 uA at 3 against 19.49 at 4
 ])
 def test_nearest_code_is_chosen(tmp_path, first, step, code):
-    figures = bench_figures(tmp_path, bias_stub(linear(first, step)))
+    figures = bias_bench(tmp_path, bias_stub(linear(first, step)))
     assert figures["bias.trim_code"] == code
     assert figures["bias.trim_in_range"] == 1
     best = candidates(figures)[code]
@@ -42,7 +38,7 @@ def test_nearest_code_is_chosen(tmp_path, first, step, code):
     (f"{19.9 / 1.28:.4f}u", 0.04, 7, 0),  # every code below 20 uA
 ])
 def test_ends_of_the_trim_range(tmp_path, first, step, code, in_range):
-    figures = bench_figures(tmp_path, bias_stub(linear(first, step)))
+    figures = bias_bench(tmp_path, bias_stub(linear(first, step)))
     assert figures["bias.trim_code"] == code
     assert figures["bias.trim_in_range"] == in_range
 
@@ -50,7 +46,7 @@ def test_ends_of_the_trim_range(tmp_path, first, step, code, in_range):
 def test_search_at_trim_conditions_and_measure_at_the_corner(tmp_path):
     # current falls 20 % per 100 K and follows VDD
     current = f"{linear('17u', 0.05)} * (1 - 0.002 * (temper - 25))"
-    figures = bench_figures(tmp_path, bias_stub(current), corner="ss")
+    figures = bias_bench(tmp_path, bias_stub(current), corner="ss")
     expected = [17.0 * (1 + 0.05 * code) for code in range(TRIM_CODES)]
     assert candidates(figures) == pytest.approx(expected, rel=2e-3)
     assert figures["bias.trim_code"] == 4
@@ -64,7 +60,7 @@ def test_failed_operating_point_voids_the_run(tmp_path):
     impossible = "bloop loop VSS v = v(loop) + (abs(v(code) - 3) < 0.5)"
     broken = bias_stub(linear("17u", 0.04), diode=f"{UNIT_DIODE}\n{impossible}")
     with pytest.raises(spice.SpiceError):
-        bench_figures(tmp_path, broken)
+        bias_bench(tmp_path, broken)
 
 
 @pytest.mark.parametrize("current", [
@@ -75,7 +71,7 @@ def test_failed_operating_point_voids_the_run(tmp_path):
 ])
 def test_implausible_candidate_voids_the_run(tmp_path, current):
     with pytest.raises(spice.SpiceError):
-        bench_figures(tmp_path, bias_stub(current))
+        bias_bench(tmp_path, bias_stub(current))
 
 
 # START-UP
@@ -84,7 +80,7 @@ def test_startup_is_the_last_exit_from_the_band(tmp_path):
     found = {}
     for delay in (500e-9, 1010e-9):
         current = f"{linear('18u', 0.04)} * (1 - 0.5 * (time > 0) * (time < {delay:g}))"
-        found[delay] = bench_figures(tmp_path, bias_stub(current), name=f"delay{delay * 1e9:.0f}")["bias.startup_ns"]
+        found[delay] = bias_bench(tmp_path / f"delay{delay * 1e9:.0f}", bias_stub(current))["bias.startup_ns"]
         assert delay * 1e9 < found[delay] < delay * 1e9 + 100
     assert found[1010e-9] - found[500e-9] == pytest.approx(510, abs=2)
 
@@ -92,7 +88,7 @@ def test_startup_is_the_last_exit_from_the_band(tmp_path):
 @pytest.mark.parametrize("share, peak", [(1.5, 150), (0.5, 100)])
 def test_startup_peak(tmp_path, share, peak):
     current = f"{linear('18u', 0.04)} * (1 + ({share} - 1) * (time > 0) * (time < 500n))"
-    figures = bench_figures(tmp_path, bias_stub(current))
+    figures = bias_bench(tmp_path, bias_stub(current))
     assert figures["bias.startup_peak_pct"] == pytest.approx(peak, abs=1)
 
 
@@ -100,7 +96,7 @@ def test_startup_that_never_settles_voids_the_run(tmp_path):
     period = STARTUP_STOP / 4.5
     current = f"{linear('18u', 0.04)} * (1 + 0.1 * (time > 0) * (sin(2 * pi * time / {period:g}) > 0))"
     with pytest.raises(spice.SpiceError):
-        bench_figures(tmp_path, bias_stub(current))
+        bias_bench(tmp_path, bias_stub(current))
 
 
 # HAND CALCULATION ON THE SCHEMATIC
@@ -129,7 +125,7 @@ def test_trim_segments_follow_the_schematic():
 
 
 def test_unit_current_and_step_against_hand_calculation(tmp_path):
-    figures = bench_figures(tmp_path, f".include {CELL}")
+    figures = bias_bench(tmp_path, f".include {CELL}")
     measured = candidates(figures)
     half = TRIM_VDD / 2
     hand = [half / chain_ohm(code) * 1e6 for code in range(TRIM_CODES)]

@@ -29,15 +29,10 @@ XM26 MP MN VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
 XM27 MN MP VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
 
 * GATE DRIVE
-* MP or MN rests a pMOS diode drop under VDD, where an nMOS gated by it still conducts. Each
-* pull-down is therefore cut by the other side's output: XM30 (gate GN) is off while GP is held
-* high, and XM31 (gate GP) while GN is, so neither inverter draws static current.
 XM17 GP MP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 m=1
-XM23 GP MP GPS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-XM30 GPS GN VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+XM23 GP MP VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 XM18 GN MN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 m=1
-XM24 GN MN GNS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-XM31 GNS GP VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+XM24 GN MN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 
 * RESTORE
 XM8 RN GP VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 m=1

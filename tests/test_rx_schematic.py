@@ -49,22 +49,20 @@ IDLE_OUTPUTS = {"XP": ("pq", "pqn"), "XN": ("nq", "nqn")}
 
 # Wiring capacitance of the extracted cell in fF. Every capacitor on a piece of the net (net,
 # net__...) is summed, coupling counted as if grounded. Values are from signoff's rc extraction of
-# the 77.28 um layout.
+# the 74.4 um layout.
 LAYOUT_WIRING_FF = {
     "OUTP": 11.2,
     "OUTN": 10.8,
     "TAIL": 16.1,
     "STEER": 4.3,
-    "MP": 7.3,
-    "MN": 7.0,
-    "GP": 3.9,
-    "GN": 3.4,
-    "GPS": 1.7,
-    "GNS": 1.5,
-    "RN": 5.2,
-    "RP": 5.0,
-    "Q": 2.0,
-    "QN": 1.8,
+    "MP": 7.0,
+    "MN": 6.6,
+    "GP": 2.9,
+    "GN": 2.6,
+    "RN": 5.0,
+    "RP": 5.2,
+    "Q": 1.9,
+    "QN": 1.9,
 }
 
 SWITCHING_FIGURES = [

@@ -19,7 +19,7 @@ XM25 OUTN BIAS VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 m=1
 
 * REGENERATIVE STEERING STAGE
 * The cross-coupled XM26 and XM27 are twice the diodes, so the off side carries no diode
-* current at any static input and MP or MN rests at VDD.
+* current at any static input and MP or MN rests near VDD.
 XM4 MP OUTP STEER VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 XM5 MN OUTN STEER VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 XM6 STEER BIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=5

@@ -14,7 +14,7 @@ inverters that drive the pull-downs of a dual-rail CVSL-style restore, and two o
   100 uA from five BIAS units (XM6). Its loads are the diodes XM7 (MP) and XM16 (MN), each in
   parallel with a cross-coupled pMOS (XM26, XM27) of twice the diode width.
 - The cross-coupled pair supplies the whole current of the weaker steering device, so the diode of
-  the off side carries no current and its node rests at VDD. The stage therefore has hysteresis,
+  the off side carries no current and its node rests near VDD. The stage therefore has hysteresis,
   and MP and MN are digital at every static input at VCM 1.0 to 1.5 V.
 - The inverters XM17/XM23 and XM18/XM24 turn MP into GP and MN into GN. GP drives the pull-down XM8
   of RN and GN drives XM9 of RP, and the cross-coupled pMOS XM10 and XM11 restore the high side.
@@ -23,9 +23,15 @@ inverters that drive the pull-downs of a dual-rail CVSL-style restore, and two o
 - RN drives the inverter XM12/XM13 onto Q and RP drives XM14/XM15 onto QN, so the restore nodes
   carry no routed load. Q is high when INP is above INN.
 
-The static supply current is the 120 uA of the preamplifier tail, the 100 uA of the steering tail
-and 12.5 uA in the offset sink. Neither GP nor GN carries static current, and the restore has no
-contention in either state.
+The static supply current is the 120 uA of the preamplifier tail, the 100 uA of the steering tail,
+12.5 uA in the offset sink and the current of one gate-drive inverter. The restore has no
+contention in either state. The low one of MP and MN rests a pMOS diode drop under VDD, which at ff
+is above the threshold of the inverter's nMOS (XM23 or XM24), so that inverter conducts while its
+output is high. The whole signoff run at commit db6137f, where XM23 and XM24 had series devices
+gated by the other side's output, reads 296.0 uA on rx_failsafe_supply_bias at ff and VCM 1.5 V,
+against 317.2 uA for the cell as drawn (Results): about 21 uA of the idle current at ff with
+24 uA units is the gate drive's. The ways of cutting it that were tried are under Tried and
+dropped.
 
 Ports
 -----
@@ -94,8 +100,8 @@ pull-downs.
 The regenerative steering stage makes it digital. With the loads XM26 and XM27 at twice the diode
 width, the cross-coupled device on the off side can supply up to twice the current of the on side,
 so it carries the whole current of the weaker steering device and the off diode carries none. MP
-or MN then rests at VDD, the other one a diode drop below, and each inverter sees a rail or a
-level far below its threshold. The stage flips when the rising steering device carries about
+or MN then rests near VDD and the other one a pMOS diode drop below it, where the nMOS of the
+inverter it feeds still conducts at ff (Circuit). The stage flips when the rising steering device carries about
 twice the current of the falling one, which gives the receiver its hysteresis. The slow sweep of
 the ``rx`` bench finds Q and QN complementary at every point at VCM 1.0 to 1.5 V and every corner.
 
@@ -160,20 +166,28 @@ Tried and dropped
 
 ``pytest -s tests/test_rx_candidates.py`` runs the ``rx`` bench on each dropped candidate in
 ``tests/cases/rx_candidates`` (schematic, no layout wiring) at the point where it fails, and holds
-it to that figure.
+it to that figure. gate_drive_cut is the exception: its figure comes from the whole signoff run on
+its extracted layout at commit db6137f, against ``signoff sim signoff/lvds.toml rx --corner tt``
+on the cell as drawn at commit 88bcf09, because the schematic bench has no limit between the two.
+The five gate_drive candidates aim at the idle current of the gate drive (Circuit).
 
-==================  ==========================================================  ==========================================
-candidate           change against the committed cell                           figure that ruled it out
-==================  ==========================================================  ==========================================
-push_pull           push-pull mirror drive of GP and GN, the previous receiver  idle supply 850.5 uA at tt
-preamp_latch        push-pull drive with an nMOS latch on OUTP and OUTN         peak supply 883.1 uA at tt
-cross_1p5           cross-coupled loads at 1.5 times the diodes                 peak supply 534.2 uA at ss_cold, VCM 1.0 V
-cross_1p8           cross-coupled loads at 1.8 times the diodes                 peak supply 514.4 uA at ss_cold, VCM 1.0 V
-cross_from_preamp   XM26 and XM27 sourced from OUTN and OUTP                    no switching in the threshold ramp at ss
-no_failsafe_pair    without XM28 and XM29                                       rx.idle_valid 0 at fs, VCM 0 V
-schmitt_gate_drive  push-pull GP into a Schmitt trigger, GN its inverse         delay 795.1 ps at ss
-preamp_5_units      five-unit preamplifier tail, 0.5/7 um loads                 peak supply 311.6 uA at ff, 24 uA units
-==================  ==========================================================  ==========================================
+=====================  ==============================================================  ===================================================
+candidate              change against the committed cell                               figure that ruled it out
+=====================  ==============================================================  ===================================================
+push_pull              push-pull mirror drive of GP and GN, the previous receiver      idle supply 850.5 uA at tt
+preamp_latch           push-pull drive with an nMOS latch on OUTP and OUTN             peak supply 883.1 uA at tt
+cross_1p5              cross-coupled loads at 1.5 times the diodes                     peak supply 534.2 uA at ss_cold, VCM 1.0 V
+cross_1p8              cross-coupled loads at 1.8 times the diodes                     peak supply 514.4 uA at ss_cold, VCM 1.0 V
+cross_from_preamp      XM26 and XM27 sourced from OUTN and OUTP                        no switching in the threshold ramp at ss
+no_failsafe_pair       without XM28 and XM29                                           rx.idle_valid 0 at fs, VCM 0 V
+schmitt_gate_drive     push-pull GP into a Schmitt trigger, GN its inverse             delay 795.1 ps at ss
+preamp_5_units         five-unit preamplifier tail, 0.5/7 um loads                     peak supply 311.6 uA at ff, 24 uA units
+gate_drive_long_nmos   XM23 and XM24 at L 0.5 um                                       idle supply 334.5 uA at ff, VCM 1.5 V, 24 uA units
+gate_drive_hv_nmos     XM23 and XM24 as hv nMOS, 0.8/0.45 um                           delay 937.9 ps at ss, VCM 1.0 V
+gate_drive_stacked     XM23 and XM24 each a stack of two nMOS gated by MP or MN        idle supply 305.6 uA at ff, VCM 1.5 V, 24 uA units
+gate_drive_cut         XM23 and XM24 each in series with an nMOS gated by GN or GP     delay 623.0 ps at tt, VCM 1.0 V (597.8 ps as drawn)
+gate_drive_cut_skewed  gate_drive_cut with XM18 at 4 um and XM23, XM30 at 1.2, 2.4 um  peak supply 505.3 uA at ss_cold, VCM 1.0 V
+=====================  ==============================================================  ===================================================
 
 Earlier drives, and the figures that ruled them out, are described in the note of commit 64aed07:
 source followers ahead of the pull-downs, a current-mode drive of the pull-downs, and seven idle
@@ -235,7 +249,12 @@ rx_delay_cold              at most 600 ps      692 ps at ss, -40 C              
 rx_failsafe_mismatch       1                   0 in 2 of 30 samples at tt          missed
 rx_complementary_low_vcm   at most 1 mV        0.5 mV at ss_cold, VCM 0.8 V        met
 rx_supply_low_vcm          at most 300 uA      271.8 uA at ff, VCM 0.9 V           met
+rx_failsafe_supply_bias    at most 300 uA      317.2 uA at ff, VCM 1.5 V           missed
 =========================  ==================  ==================================  ======
+
+rx_failsafe_supply_bias (24 uA units, equal inputs at 0 to 1.5 V) is from ``signoff sim
+signoff/lvds.toml rx --corner ff --at ibias=24u --at vcm=0.0,0.5,1.0,1.25,1.5 --samples 0`` at
+commit 88bcf09; it reads 307.2 uA at VCM 1.25 V and 257.8 uA at 0 and 0.5 V.
 
 The misses and the review findings that are still open (RV2-1 to RV2-5, RV-L2, RV-L3) are listed
 with their figures in ``signoff/pending`` and the design review. The fastest path left is a

@@ -20,8 +20,12 @@ DROPPED = {
     "no_failsafe_pair": ("fs", 0.0, "idle_valid", "min", 1),
     "schmitt_gate_drive": ("ss", 1.25, "tpd_ps", "max", 600),
     "preamp_5_units": ("ff", 1.5, "ivdd_peak_ua", "max", 300),
+    "gate_drive_long_nmos": ("ff", 1.5, "idle_ivdd_ua", "max", 300),
+    "gate_drive_hv_nmos": ("ss", 1.0, "tpd_ps", "max", 600),
+    "gate_drive_stacked": ("ff", 1.5, "idle_ivdd_ua", "max", 300),
+    "gate_drive_cut_skewed": ("ss_cold", 1.0, "ivdd_peak_ua", "max", 300),
 }
-BIAS = {"preamp_5_units": "24u"}  # BIAS unit current where it differs from the bench's 20 uA
+BIAS = {"preamp_5_units": "24u", "gate_drive_long_nmos": "24u", "gate_drive_stacked": "24u"}  # BIAS unit current where it differs from the bench's 20 uA
 
 
 def bench_deck(cell: Path, corner, vcm: float, ibias: str = "20u") -> str:
@@ -57,10 +61,10 @@ def results(tmp_path_factory):
     outcome = gather(run_candidate, [(name,) for name in DROPPED], tmp_path_factory.mktemp("rx_candidates"),
                      void=False)
     found = {name: figures for (name,), figures in outcome.items()}
-    lines = ["candidate            corner   VCM   figure         value   limit  (BIAS 20 uA unless named)"]
+    lines = ["candidate              corner   VCM   figure         value   limit  (BIAS 20 uA unless named)"]
     for name, (corner, vcm, figure, sense, limit) in DROPPED.items():
         value = "void" if "void" in found[name] else f"{found[name].get(figure, float('nan')):.1f}"
-        lines.append(f"{name:20s} {corner:8s} {vcm:4.2f}  {figure:13s} {value:>7s}  {sense} {limit}  {BIAS.get(name, '')}")
+        lines.append(f"{name:22s} {corner:8s} {vcm:4.2f}  {figure:13s} {value:>7s}  {sense} {limit}  {BIAS.get(name, '')}")
     print("\n" + "\n".join(lines))
     return found
 

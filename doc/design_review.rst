@@ -271,9 +271,12 @@ same schematic before the review ended, so the review did not come before the la
    The locked rows run at 20 uA, where the peak is 297.9 uA.", serious, "
    None yet. One BIAS unit less in the preamplifier tail (test case preamp_5_units, with 0.5/7 um
    loads to keep the drop) still peaks at 311.6 uA at ff with 24 uA units
-   (``pytest -s tests/test_rx_candidates.py``), and slows the preamplifier.", "
+   (``pytest -s tests/test_rx_candidates.py``), and slows the preamplifier. About 21 uA of the idle
+   figure is the gate drive's; cutting it (gate_drive candidates) stays over 300 uA, slows tt past
+   600 ps or draws 505 uA at ss_cold.", "
    Project row rx_supply_bias at tt, ss and ff: met on the rc-extracted layout with 293.2 uA at ff.
-   The margin is 7 uA, and the schematic case of the review stays on record."
+   The margin is 7 uA, and the schematic case of the review stays on record. Row
+   rx_failsafe_supply_bias: 317.2 uA at ff, open in ``signoff/pending``."
    RV2-3, "At ss with 16 uA units the delay is 602 to 617 ps on the schematic, 600.5 ps at 17.4 uA
    (the bottom of the trimmed bias).", moderate, "
    None; the extracted delay at ss is over 600 ps at 20 uA as well (RV-B1).", "

@@ -27,11 +27,9 @@ The static supply current is the 120 uA of the preamplifier tail, the 100 uA of 
 12.5 uA in the offset sink and the current of one gate-drive inverter. The restore has no
 contention in either state. The low one of MP and MN rests a pMOS diode drop under VDD, which at ff
 is above the threshold of the inverter's nMOS (XM23 or XM24), so that inverter conducts while its
-output is high. The whole signoff run at commit db6137f, where XM23 and XM24 had series devices
-gated by the other side's output, reads 296.0 uA on rx_failsafe_supply_bias at ff and VCM 1.5 V,
-against 317.2 uA for the cell as drawn (Results): about 21 uA of the idle current at ff with
-24 uA units is the gate drive's. The ways of cutting it that were tried are under Tried and
-dropped.
+output is high. With equal inputs at 1.5 V and 24 uA units at ff that is about 21 uA: the cell
+draws 317.2 uA there and misses rx_failsafe_supply_bias (Results), and gate_drive_cut, which cuts
+the current, draws 296.0 uA (Tried and dropped, where the ways of cutting it are listed).
 
 Ports
 -----
@@ -166,9 +164,10 @@ Tried and dropped
 
 ``pytest -s tests/test_rx_candidates.py`` runs the ``rx`` bench on each dropped candidate in
 ``tests/cases/rx_candidates`` (schematic, no layout wiring) at the point where it fails, and holds
-it to that figure. gate_drive_cut is the exception: its figure comes from the whole signoff run on
-its extracted layout at commit db6137f, against ``signoff sim signoff/lvds.toml rx --corner tt``
-on the cell as drawn at commit 88bcf09, because the schematic bench has no limit between the two.
+it to that figure. gate_drive_cut is the exception, because the schematic bench has no limit that
+tells it from the cell: its delay, and its idle supply of 296.0 uA at ff, VCM 1.5 V and 24 uA
+units, come from the whole signoff run on its extracted layout at commit db6137f, and the cell's
+597.8 ps from the one at commit 562e8bc (Results).
 The five gate_drive candidates aim at the idle current of the gate drive (Circuit).
 
 =====================  ==============================================================  ===================================================
@@ -224,37 +223,33 @@ the supply at ff with 24 uA units.
 Results
 -------
 
-The whole ``signoff run signoff/lvds.toml`` at commit 76aa193 measures the ``rx`` bench on the
+The whole ``signoff run signoff/lvds.toml`` at commit 562e8bc measures the ``rx`` bench on the
 rc-extracted layout. drc, abutment, lvs, pex, lef, original and logic pass (logic at all seven
 corners with INP and INN driven independently, so equal inputs are judged against Q high), and so
 does the fault rx_swapped_inputs.
 
-=========================  ==================  ==================================  ======
-row                        limit               worst                               result
-=========================  ==================  ==================================  ======
-rx_threshold               at most 50 mV       40.1 mV at sf, VCM 1.0 V            met
-rx_threshold_mismatch      at most 50 mV       45.0 mV at tt, VCM 1.0 V            met
-rx_supply                  at most 300 uA      254.5 uA at ff                      met
-rx_delay                   at most 600 ps      691 ps at ss (581 ps at tt)         missed
-rx_rate                    at least 800 Mb/s   2000 Mb/s                           met
-rx_failsafe_state          1                   1 at every corner and common mode   met
-rx_failsafe_supply         at most 300 uA      279.7 uA at ff, VCM 1.5 V           met
-rx_complementary           at most 1 mV        0 mV                                met
-rx_supply_any_input        at most 300 uA      296.0 uA at ff, VCM 1.5 V           met
-rx_delay_vcm               at most 600 ps      704 ps at ss, VCM 1.0 V             missed
-rx_rate_vcm                at least 800 Mb/s   2000 Mb/s                           met
-rx_delay_bias              at most 600 ps      771 ps at ss, 16 uA units           missed
-rx_supply_bias             at most 300 uA      293.2 uA at ff, 24 uA units         met
-rx_delay_cold              at most 600 ps      692 ps at ss, -40 C                 missed
-rx_failsafe_mismatch       1                   0 in 2 of 30 samples at tt          missed
-rx_complementary_low_vcm   at most 1 mV        0.5 mV at ss_cold, VCM 0.8 V        met
-rx_supply_low_vcm          at most 300 uA      271.8 uA at ff, VCM 0.9 V           met
-rx_failsafe_supply_bias    at most 300 uA      317.2 uA at ff, VCM 1.5 V           missed
-=========================  ==================  ==================================  ======
-
-rx_failsafe_supply_bias (24 uA units, equal inputs at 0 to 1.5 V) is from ``signoff sim
-signoff/lvds.toml rx --corner ff --at ibias=24u --at vcm=0.0,0.5,1.0,1.25,1.5 --samples 0`` at
-commit 88bcf09; it reads 307.2 uA at VCM 1.25 V and 257.8 uA at 0 and 0.5 V.
+========================  =================  ======================================  ======
+row                       limit              worst                                   result
+========================  =================  ======================================  ======
+rx_threshold              at most 50 mV      40.1 mV at sf, VCM 1.0 V                met
+rx_threshold_mismatch     at most 50 mV      45.0 mV at tt, VCM 1.0 V                met
+rx_supply                 at most 300 uA     254.5 uA at ff                          met
+rx_delay                  at most 600 ps     691 ps at ss (581 ps at tt)             missed
+rx_rate                   at least 800 Mb/s  2000 Mb/s                               met
+rx_failsafe_state         1                  1 at every corner and common mode       met
+rx_failsafe_supply        at most 300 uA     279.7 uA at ff, VCM 1.5 V               met
+rx_complementary          at most 1 mV       0 mV                                    met
+rx_supply_any_input       at most 300 uA     296.0 uA at ff, VCM 1.5 V               met
+rx_delay_vcm              at most 600 ps     704 ps at ss, VCM 1.0 V (598 ps at tt)  missed
+rx_rate_vcm               at least 800 Mb/s  2000 Mb/s                               met
+rx_delay_bias             at most 600 ps     771 ps at ss, 16 uA units               missed
+rx_supply_bias            at most 300 uA     293.2 uA at ff, 24 uA units             met
+rx_delay_cold             at most 600 ps     692 ps at ss, -40 C                     missed
+rx_failsafe_mismatch      1                  0 in 2 of 30 samples at tt              missed
+rx_complementary_low_vcm  at most 1 mV       0.5 mV at ss_cold, VCM 0.8 V            met
+rx_supply_low_vcm         at most 300 uA     271.8 uA at ff, VCM 0.9 V               met
+rx_failsafe_supply_bias   at most 300 uA     317.2 uA at ff, VCM 1.5 V, 24 uA        missed
+========================  =================  ======================================  ======
 
 The misses and the review findings that are still open (RV2-1 to RV2-5, RV-L2, RV-L3) are listed
 with their figures in ``signoff/pending`` and the design review. The fastest path left is a

@@ -27,9 +27,9 @@ The static supply current is the 120 uA of the preamplifier tail, the 100 uA of 
 12.5 uA in the offset sink and the current of one gate-drive inverter. The restore has no
 contention in either state. The low one of MP and MN rests a pMOS diode drop under VDD, which at ff
 is above the threshold of the inverter's nMOS (XM23 or XM24), so that inverter conducts while its
-output is high. With equal inputs at 1.5 V and 24 uA units at ff that is about 21 uA: the cell
-draws 317.2 uA there and misses rx_failsafe_supply_bias (Results), and gate_drive_cut, which cuts
-the current, draws 296.0 uA (Tried and dropped, where the ways of cutting it are listed).
+output is high. With equal inputs at 1.5 V and 24 uA units at ff that is about 21 uA, the
+difference between the cell's idle supply under Results and that of gate_drive_cut, which cuts
+the current, under Tried and dropped, and it makes the cell miss rx_failsafe_supply_bias.
 
 Ports
 -----

@@ -129,11 +129,9 @@ part, and a case whose part is not built yet has a project row in ``signoff/pend
 Review of the changed receiver
 ------------------------------
 
-Three reviewers who had no part in the change got the plan, the locked limits, the changed schematic
-and its note. Each hunted one kind of failure (ordinary operation; limits, errors and mode changes;
-budgets) with hand calculations and ngspice decks on the kit's models, and stopped at five faults.
-Their decks stayed in the working tree where they ran and are not part of the repository. Duplicates
-are merged below.
+Three reviewers with no part in the change each hunted one kind of failure (ordinary operation;
+limits, errors and mode changes; budgets) with hand calculations and ngspice decks that are not kept,
+five faults each. Duplicates are merged below.
 
 .. csv-table::
    :header: id, failing case, severity, fix, covered by
@@ -243,14 +241,11 @@ note).
 Review of the regenerative receiver
 -----------------------------------
 
-One reviewer who had no part in the redesign got the plan, the locked limits, the kit notes and the
-new schematic, and tried to break it with single-receiver decks on the kit's models and with copies
-of the ``rx`` bench: headroom of every stage, the fail-safe state from 0 to 1.5 V in 0.1 V steps
-from both input signs, hysteresis and offset over 30 mismatch samples at tt, power-up at all seven
-corners, and BIAS units of 16 to 24 uA. All figures are schematic-level and come from the reviewer's
-own decks, which are not kept in the repository; the last column names the committed test or row
-that measures each case now. The reviewer stopped at five faults. The layout had been drawn from the
-same schematic before the review ended, so the review did not come before the layout as planned.
+One reviewer with no part in the redesign broke the schematic with decks that are not kept:
+headroom, the fail-safe state from 0 to 1.5 V from both signs, 30 mismatch samples at tt, power-up
+at all seven corners and BIAS units of 16 to 24 uA, five faults in all. The figures are
+schematic-level; the last column names the test or row that measures each case now. The layout was
+drawn before the review ended.
 
 .. csv-table::
    :header: id, failing case, severity, fix, covered by
@@ -269,14 +264,10 @@ same schematic before the review ended, so the review did not come before the la
    RV2-2, "At ff, VCM 1.5 V and 24 uA units the receiver draws 303.9 uA at +-200 mV, 318.6 uA at
    idle and 337.2 uA at the sweep's peak; at 22.6 uA, the top of the trimmed bias, 305.4 uA at idle.
    The locked rows run at 20 uA, where the peak is 297.9 uA.", serious, "
-   None yet. One BIAS unit less in the preamplifier tail (test case preamp_5_units, with 0.5/7 um
-   loads to keep the drop) still peaks at 311.6 uA at ff with 24 uA units
-   (``pytest -s tests/test_rx_candidates.py``), and slows the preamplifier. About 21 uA of the idle
-   figure is the gate drive's; cutting it (gate_drive candidates) stays over 300 uA, slows tt past
-   600 ps or draws 505 uA at ss_cold.", "
-   Project row rx_supply_bias at tt, ss and ff: met on the rc-extracted layout with 293.2 uA at ff.
-   The margin is 7 uA, and the schematic case of the review stays on record. Row
-   rx_failsafe_supply_bias: 317.2 uA at ff, open in ``signoff/pending``."
+   None. About 21 uA of the idle figure is the gate drive's. preamp_5_units and the gate_drive
+   candidates (receiver note, Tried and dropped) stay over 300 uA or slow the cell past 600 ps.", "
+   Project rows rx_supply_bias (293.2 uA at ff, met) and rx_failsafe_supply_bias (317.2 uA at ff,
+   open in ``signoff/pending``) on the rc-extracted layout."
    RV2-3, "At ss with 16 uA units the delay is 602 to 617 ps on the schematic, 600.5 ps at 17.4 uA
    (the bottom of the trimmed bias).", moderate, "
    None; the extracted delay at ss is over 600 ps at 20 uA as well (RV-B1).", "

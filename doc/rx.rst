@@ -27,9 +27,8 @@ The static supply current is the 120 uA of the preamplifier tail, the 100 uA of 
 12.5 uA in the offset sink and the current of one gate-drive inverter. The restore has no
 contention in either state. The low one of MP and MN rests a pMOS diode drop under VDD, which at ff
 is above the threshold of the inverter's nMOS (XM23 or XM24), so that inverter conducts while its
-output is high. With equal inputs at 1.5 V and 24 uA units at ff that is about 21 uA, the
-difference between the cell's idle supply under Results and that of gate_drive_cut, which cuts
-the current, under Tried and dropped, and it makes the cell miss rx_failsafe_supply_bias.
+output is high: about 21 uA with equal inputs at 1.5 V and 24 uA units at ff, which makes the cell
+miss rx_failsafe_supply_bias (Results; gate_drive_cut under Tried and dropped cuts it).
 
 Ports
 -----
@@ -99,8 +98,8 @@ The regenerative steering stage makes it digital. With the loads XM26 and XM27 a
 width, the cross-coupled device on the off side can supply up to twice the current of the on side,
 so it carries the whole current of the weaker steering device and the off diode carries none. MP
 or MN then rests near VDD and the other one a pMOS diode drop below it, where the nMOS of the
-inverter it feeds still conducts at ff (Circuit). The stage flips when the rising steering device carries about
-twice the current of the falling one, which gives the receiver its hysteresis. The slow sweep of
+inverter it feeds still conducts at ff (Circuit). The stage flips when the rising steering device
+carries about twice the current of the falling one, which gives the receiver its hysteresis. The slow sweep of
 the ``rx`` bench finds Q and QN complementary at every point at VCM 1.0 to 1.5 V and every corner.
 
 The on steering device runs with its drain a few tens of mV above STEER at ss, because the diode

@@ -25,7 +25,8 @@ DROPPED = {
     "gate_drive_stacked": ("ff", 1.5, "idle_ivdd_ua", "max", 300),
     "gate_drive_cut_skewed": ("ss_cold", 1.0, "ivdd_peak_ua", "max", 300),
 }
-BIAS = {"preamp_5_units": "24u", "gate_drive_long_nmos": "24u", "gate_drive_stacked": "24u"}  # BIAS unit current where it differs from the bench's 20 uA
+# BIAS unit current where it differs from the bench's 20 uA
+BIAS = {name: "24u" for name in ("preamp_5_units", "gate_drive_long_nmos", "gate_drive_stacked")}
 
 
 def bench_deck(cell: Path, corner, vcm: float, ibias: str = "20u") -> str:

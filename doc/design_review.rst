@@ -130,8 +130,8 @@ Review of the changed receiver
 ------------------------------
 
 Three reviewers with no part in the change each hunted one kind of failure (ordinary operation;
-limits, errors and mode changes; budgets) with hand calculations and ngspice decks that are not kept,
-five faults each. Duplicates are merged below.
+limits, errors and mode changes; budgets) with hand calculations and ngspice decks that are not
+kept, five faults each. Duplicates are merged below.
 
 .. csv-table::
    :header: id, failing case, severity, fix, covered by
@@ -304,10 +304,8 @@ Review of the driver's schematic
 The driver departs from the plan in its level shifters (lv input devices under hv cascodes in place
 of hv pull-downs driven from 1.2 V), its common-mode loop (a two-stage amplifier that steers a
 bounded current into the trim branch, compensated by a Miller capacitor to BOT) and its BIAS
-re-reference. One reviewer with no part in the driver broke the schematic at commit ae69187 before
-the rest of this work, by reading, hand calculation and single-stage ngspice runs, and stopped at
-five faults. The later cascode on XM60 and the nodesets of the benches were made while the review
-ran.
+re-reference. One reviewer with no part in the driver broke the schematic as it was before the XM60
+cascode, by reading, hand calculation and single-stage ngspice runs, five faults in all.
 
 .. csv-table::
    :header: id, failing case, severity, fix, covered by

@@ -28,7 +28,8 @@ The static supply current is the 120 uA of the preamplifier tail, the 100 uA of 
 contention in either state. The low one of MP and MN rests a pMOS diode drop under VDD, which at ff
 is above the threshold of the inverter's nMOS (XM23 or XM24), so that inverter conducts while its
 output is high: about 21 uA with equal inputs at 1.5 V and 24 uA units at ff, which makes the cell
-miss rx_failsafe_supply_bias (Results; gate_drive_cut under Tried and dropped cuts it).
+miss rx_failsafe_supply_bias (Results). The ways of cutting it that were tried are under Tried and
+dropped.
 
 Ports
 -----
@@ -99,8 +100,9 @@ width, the cross-coupled device on the off side can supply up to twice the curre
 so it carries the whole current of the weaker steering device and the off diode carries none. MP
 or MN then rests near VDD and the other one a pMOS diode drop below it, where the nMOS of the
 inverter it feeds still conducts at ff (Circuit). The stage flips when the rising steering device
-carries about twice the current of the falling one, which gives the receiver its hysteresis. The slow sweep of
-the ``rx`` bench finds Q and QN complementary at every point at VCM 1.0 to 1.5 V and every corner.
+carries about twice the current of the falling one, which gives the receiver its hysteresis. The
+slow sweep of the ``rx`` bench finds Q and QN complementary at every point at VCM 1.0 to 1.5 V and
+every corner.
 
 The on steering device runs with its drain a few tens of mV above STEER at ss, because the diode
 drop at 100 uA is close to the preamplifier's output level less the steering pair's gate-source
